@@ -1,0 +1,72 @@
+import math
+
+import pytest
+
+from rodoc.search import TOP, lockstep_pass, search
+
+
+def comparator(balance, offset=0.0):
+    """cmp of an adder whose 0-to-45 spacing equals the other at code 'balance'.
+
+    The detector adds 'offset' codes; swap inverts the offset's effect on the
+    comparison, as exchanging the neighbour selectors does.
+    """
+
+    def decide(codes, swap):
+        answers = []
+        for code, centre, shift in zip(codes, balance, offset):
+            seen = centre + (shift if not swap else -shift)
+            smaller_first = code < seen
+            answers.append(int(smaller_first != bool(swap)))
+        return answers
+
+    return decide
+
+
+@pytest.mark.parametrize("centre", [x + 0.5 for x in range(12)])
+def test_pass_finds_first_code_past_the_balance(centre):
+    (result,) = lockstep_pass(comparator([centre], [0.0]), 1, swap=0)
+    assert result.code == math.ceil(centre)
+    assert len(result.steps) == 4
+
+
+def test_both_ends_flag_range_end():
+    low, high = lockstep_pass(comparator([-3.0, 20.0], [0.0, 0.0]), 2, swap=0)
+    assert (low.code, high.code) == (0, TOP)
+    assert low.range_end and high.range_end
+
+
+def test_offset_cancels_with_floor_of_mean():
+    # balance at 5.6 and an offset of 1.5 codes: passes give 8 and 5
+    (result,) = search(comparator([5.6], [1.5]), adders=1)
+    assert (result.first.code, result.second.code) == (8, 5)
+    assert result.code == 6
+
+
+def test_offset_sign_in_both_orders():
+    a, b = search(comparator([5.6, 5.6], [1.5, -1.5]), adders=2)
+    assert (a.first.code, a.second.code) == (8, 5)
+    assert (b.first.code, b.second.code) == (5, 8)
+    assert a.code == b.code == 6
+
+
+def test_adders_are_independent():
+    results = search(comparator([2.5, 9.5, 0.5, 11.5], [0, 0, 0, 0]))
+    assert [r.code for r in results] == [3, 10, 1, 12]
+
+
+def test_swapped_reading_matters():
+    # a decide that ignores swap must leave the passes apart
+    def stuck(codes, swap):
+        return [int(c < 4.5) for c in codes]
+
+    (result,) = search(stuck, adders=1)
+    assert result.first.code == 5
+    assert result.second.code != 5
+
+
+def test_bad_answers_fail():
+    with pytest.raises(ValueError):
+        lockstep_pass(lambda codes, swap: [2], 1, swap=0)
+    with pytest.raises(ValueError):
+        lockstep_pass(lambda codes, swap: [], 1, swap=0)
