@@ -9,8 +9,8 @@
 .include benches/npn_nodes.inc
 .save v(ifl_p) v(ifl_n) i(vcc)
 
-* 3 ns to settle, then 1 ns: whole periods of 1, 20, 80 and 81 GHz
-.tran 0.25p 4n 2.99n 0.25p
+* 2 ns to settle, then 1 ns: whole periods of 1, 20, 80 and 81 GHz
+.tran 0.25p 3n 1.99n 0.25p
 
 .control
 run

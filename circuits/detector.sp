@@ -49,6 +49,8 @@ xmw e en t gnd sg13_lv_nmos w=20u l=0.13u ng=4 as=4.8p ad=3.8p ps=31.9u pd=21.5u
 xms t nb gnd gnd sg13_lv_nmos w=80u l=1u ng=20 as=16p ad=15.2p ps=96u pd=87.6u
 * 10 uA keeps an idle pair biased
 xmb e nb gnd gnd sg13_lv_nmos w=0.8u l=1u as=0.232p ad=0.232p ps=2.18u pd=2.18u
+* holds the switch gate against the 40 GHz emitter ripple, which would lift it past vdd_logic
+xcen en gnd cap_cmim w=9u l=9u
 cw_e e gnd 5f
 cw_t t gnd 3f
 .ends detector_leg
@@ -105,6 +107,7 @@ xmw t en s gnd sg13_lv_nmos w=10u l=0.13u ng=2 as=2.9p ad=1.9p ps=21.2u pd=10.8u
 xms s nb gnd gnd sg13_lv_nmos w=40u l=1u ng=10 as=8.4p ad=7.6p ps=52.2u pd=43.8u
 * 5 uA keeps the cell biased when det_en is low
 xmb t nb gnd gnd sg13_lv_nmos w=0.4u l=1u as=0.116p ad=0.116p ps=1.38u pd=1.38u
+xcen en gnd cap_cmim w=9u l=9u
 cw_ep ep gnd 4f
 cw_em em gnd 4f
 cw_t t gnd 4f
@@ -276,8 +279,8 @@ xpap ya_p ya_p vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 as=5.8p ad=3.8p ps=41.2u p
 xpan ya_n ya_n vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 as=5.8p ad=3.8p ps=41.2u pd=20.8u
 xpam ma ya_p vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 as=5.8p ad=3.8p ps=41.2u pd=20.8u
 xpbm mb ya_n vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 as=5.8p ad=3.8p ps=41.2u pd=20.8u
-xnma ma ma gnd gnd sg13_lv_nmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xnmb mb mb gnd gnd sg13_lv_nmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xnma ma ma gnd gnd sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xnmb mb mb gnd gnd sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 cw_ta ta gnd 2f
 cw_ya_p ya_p gnd 3f
 cw_ya_n ya_n gnd 3f
@@ -285,16 +288,20 @@ cw_ma ma gnd 2f
 cw_mb mb gnd 2f
 
 * current comparison: x rises when lp_p is above lp_n
-xnqa pq ma gnd gnd sg13_lv_nmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xpq pq pq vdd_logic vdd_logic sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xpx x pq vdd_logic vdd_logic sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xnx x mb gnd gnd sg13_lv_nmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xnqa pq ma gnd gnd sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xpq pq pq vdd_logic vdd_logic sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xpx x pq vdd_logic vdd_logic sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xnx x mb gnd gnd sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 cw_pq pq gnd 2f
 cw_x x gnd 2f
 
+* second stage, a replica of the pq branch: it trips where x sits at balance
+xpy y x vdd_logic vdd_logic sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xny y ma gnd gnd sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+cw_y y gnd 2f
+
 * output: cmp = det_en and (lp_n above lp_p), that is d1 < d2 with swap low
-xo1 vdd_logic gnd x xb detector_inv
-xo2 vdd_logic gnd xb den yb detector_nand2
+xo2 vdd_logic gnd y den yb detector_nand2
 xo3p cmp yb vdd_logic vdd_logic sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xo3n cmp yb gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 cw_cmp cmp gnd 3f

@@ -5,9 +5,9 @@
 * mirror reference: 50 uA at about 0.65 V
 xmref ib ib gnd gnd sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
-* input bases 0.5 V below vcc: 100 uA through 5 kOhm
-xmlvl lvl ib gnd gnd sg13_lv_nmos w=4u l=1u ng=2 as=0.87p ad=1.16p ps=5.74u pd=7.16u
-xrlvl vcc lvl gnd rppd w=1u l=19.2u
+* input bases 0.5 V below vcc: 50 uA through 10 kOhm
+xmlvl lvl ib gnd gnd sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xrlvl vcc lvl gnd rppd w=1u l=38.6u
 xclvl lvl vcc cap_cmim w=15u l=15u
 cw_lvl lvl gnd 3f
 
@@ -20,36 +20,36 @@ xrb1 lvl b1 gnd rppd w=1u l=11.4u
 xrb2 lvl b2 gnd rppd w=1u l=11.4u
 
 * gain stage: the adders give 30 mV per side, a tenth of what the limiter needs.
-* 0.8 mA, 300 Ohm, Nx=2 (Nx=1 has 36 Ohm of emitter resistance): gain 2.6 at 20 GHz
+* 0.7 mA, 300 Ohm, Nx=2 (Nx=1 has 36 Ohm of emitter resistance): gain 2.5 at 20 GHz
 xp1 p1 b1 tp gnd npn13G2 Nx=2
 xp2 p2 b2 tp gnd npn13G2 Nx=2
-xmtp tp ib gnd gnd sg13_lv_nmos w=32u l=1u ng=16 as=4.93p ad=4.64p ps=42.4u pd=40.0u
-* shared feed: 0.1 V at 0.8 mA keeps Vce under 1.35 V at 2.7 V
-xrshp vcc vqp gnd rppd w=4u l=1.67u
+xmtp tp ib gnd gnd sg13_lv_nmos w=28u l=1u ng=14 as=4.35p ad=4.06p ps=37.2u pd=34.8u
+* shared feed: 0.1 V at 0.7 mA keeps Vce under 1.35 V at 2.7 V
+xrshp vcc vqp gnd rppd w=4u l=1.95u
 xrp1 vqp p1 gnd rppd w=4u l=4.4u
 xrp2 vqp p2 gnd rppd w=4u l=4.4u
 
-* limiter, DC-coupled: 1.6 mA, 370 Ohm, 0.6 V per side
+* limiter, DC-coupled: 1.3 mA, 460 Ohm, 0.6 V per side
 xq1 c1 p1 te gnd npn13G2 Nx=2
 xq2 c2 p2 te gnd npn13G2 Nx=2
-* 260 Ohm drops 0.42 V, so the tail keeps under 1.2 V at 2.7 V and 0.7 V at slow_cold
-xrte te ts gnd rppd w=4u l=3.77u
-xmt ts ib gnd gnd sg13_lv_nmos w=64u l=1u ng=32 as=9.57p ad=9.28p ps=83.8u pd=81.4u
-xrl1 vcc c1 gnd rppd w=4u l=5.5u
-xrl2 vcc c2 gnd rppd w=4u l=5.5u
+* 320 Ohm drops 0.42 V, so the tail keeps under 1.2 V at 2.7 V and 0.7 V at slow_cold
+xrte te ts gnd rppd w=4u l=4.7u
+xmt ts ib gnd gnd sg13_lv_nmos w=52u l=1u ng=26 as=7.83p ad=7.54p ps=68.2u pd=65.8u
+xrl1 vcc c1 gnd rppd w=4u l=6.89u
+xrl2 vcc c2 gnd rppd w=4u l=6.89u
 
-* line follower: 1.4 mA, above the 1.1 mA peak that the coupler and the conducting
-* LO base draw on the falling edge; Nx=2 for 30 Ohm out
+* line follower: 1 mA, at the peak that the coupler and the conducting LO base
+* draw on the falling edge; Nx=2 for 35 Ohm out
 xqe vcce c1 e1 gnd npn13G2 Nx=2
 xrce vcc vcce gnd rppd w=4u l=0.7u
-* 170 Ohm keeps the sink under 1.2 V at 2.7 V
-xre1 e1 s1 gnd rppd w=4u l=2.4u
-xmse s1 ib gnd gnd sg13_lv_nmos w=56u l=1u ng=28 as=8.41p ad=8.12p ps=73.0u pd=70.6u
+* 250 Ohm keeps the sink under 1.2 V at 2.7 V
+xre1 e1 s1 gnd rppd w=4u l=3.62u
+xmse s1 ib gnd gnd sg13_lv_nmos w=40u l=1u ng=20 as=6.09p ad=5.8p ps=52.6u pd=50.2u
 
-* detector tap: 0.3 mA follower on the other collector
+* detector tap: 0.15 mA follower on the other collector
 xqt vcce c2 tap gnd npn13G2 Nx=1
-xret tap st gnd rppd w=1u l=3.62u
-xmst st ib gnd gnd sg13_lv_nmos w=12u l=1u ng=6 as=1.89p ad=1.74p ps=16.4u pd=15.2u
+xret tap st gnd rppd w=1u l=7.5u
+xmst st ib gnd gnd sg13_lv_nmos w=6u l=1u ng=3 as=1.02p ad=0.87p ps=9.0u pd=7.6u
 
 * class-C drive: 100 fF coupler, five times the 21 fF LO base, 0.8 of the swing;
 * 600 Ohm bias feed, well above the coupler's 80 Ohm at 20 GHz
@@ -62,9 +62,9 @@ xrbl vb lo gnd rppd w=1u l=2.06u
 * diode-connected through them. Its average collector current settles to the
 * 125 uA reference, so the core transistor averages 0.5 mA whatever the drive
 * amplitude, and the operating point with the LO off already has that current.
-xmpd pd pd vcc vcc sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpn pd ib gnd gnd sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-* 125 uA reference, 2.5 x the 50 uA input
+xmpd pd pd vcc vcc sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpn pd ib gnd gnd sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* 125 uA reference, 5 x the 25 uA copy
 xmpo vb pd vcc vcc sg13_hv_pmos w=10u l=1u ng=2 as=2.0p ad=2.9p ps=12.6u pd=21.2u
 xqr vb br gnd gnd npn13G2 Nx=1
 xcr e1 br cap_cmim w=4.1u l=4.1u

@@ -52,18 +52,18 @@ xc23 stage2_3 stage1_0 cap_cmim w=3.039u l=3.039u
 
 * output followers
 * Collectors hang one Vbe below vcc to keep Vce near 1 V at fast_cold.
-* The quadrature currents cancel on this rail at the fundamental. 6 mA, Nx=4.
+* The quadrature currents cancel on this rail at the fundamental. 4.8 mA, Nx=4.
 xqrail vcc vcc rail gnd npn13G2 Nx=4
 xcrail rail gnd cap_cmim w=25u l=25u
-* 1.5 mA, Nx=2; each drives 486 fF into about 150 fF of adder bases
+* 1.2 mA, Nx=2; each drives 486 fF into about 240 fF of Nx=2 adder bases, 0.45 mA peak
 xqout0 rail stage2_0 out0 gnd npn13G2 Nx=2
 xqout1 rail stage2_1 out1 gnd npn13G2 Nx=2
 xqout2 rail stage2_2 out2 gnd npn13G2 Nx=2
 xqout3 rail stage2_3 out3 gnd npn13G2 Nx=2
-xmout0 out0 ib gnd gnd sg13_lv_nmos w=60u l=1u ng=30 as=12p ad=11.4p ps=76u pd=71.4u
-xmout1 out1 ib gnd gnd sg13_lv_nmos w=60u l=1u ng=30 as=12p ad=11.4p ps=76u pd=71.4u
-xmout2 out2 ib gnd gnd sg13_lv_nmos w=60u l=1u ng=30 as=12p ad=11.4p ps=76u pd=71.4u
-xmout3 out3 ib gnd gnd sg13_lv_nmos w=60u l=1u ng=30 as=12p ad=11.4p ps=76u pd=71.4u
+xmout0 out0 ib gnd gnd sg13_lv_nmos w=48u l=1u ng=24 as=9.6p ad=9.12p ps=61.2u pd=57.1u
+xmout1 out1 ib gnd gnd sg13_lv_nmos w=48u l=1u ng=24 as=9.6p ad=9.12p ps=61.2u pd=57.1u
+xmout2 out2 ib gnd gnd sg13_lv_nmos w=48u l=1u ng=24 as=9.6p ad=9.12p ps=61.2u pd=57.1u
+xmout3 out3 ib gnd gnd sg13_lv_nmos w=48u l=1u ng=24 as=9.6p ad=9.12p ps=61.2u pd=57.1u
 
 * output couplers
 xcout0 ip out0 cap_cmim w=18u l=18u

@@ -8,8 +8,9 @@
 
 * one calibration cell: unit source and complementary steering switches
 .subckt quadrant_cell vdd_logic gnd gate bias tail_i tail_q
-* 20 uA, 0.018 of the fixed tail; 3% sigma here moves a 1-degree step by 0.03 degree
-xmu unit bias gnd gnd sg13_lv_nmos w=0.8u l=1u as=0.23p ad=0.23p ps=2.18u pd=2.18u
+* 28.5 uA, 0.03 of the fixed tail: the pairs' emitter resistance leaves 0.72 of the
+* ideal phase slope, so 0.018 gave +/-3.6 degrees; 3% sigma moves a step by 0.03 degree
+xmu unit bias gnd gnd sg13_lv_nmos w=1.14u l=1u as=0.33p ad=0.33p ps=2.86u pd=2.86u
 * switches sit about 0.45 V below the pair emitters, so the unit source keeps 0.4 V at slow_cold
 xsq tail_q gate unit gnd sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xsi tail_i gateb unit gnd sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
@@ -36,13 +37,13 @@ xran lvl an gnd rppd w=1u l=15.3u
 xrbp lvl bp gnd rppd w=1u l=15.3u
 xrbn lvl bn gnd rppd w=1u l=15.3u
 
-* shared collector feed: 20 Ohm drops 0.1 V at the constant 4.9 mA total,
+* shared collector feed: 22 Ohm drops 0.1 V at the constant 4.5 mA total,
 * which keeps Vce under 1.35 V at 2.7 V
-xrsh vcc vq gnd rppd w=10u l=0.51u
+xrsh vcc vq gnd rppd w=10u l=0.58u
 cw_vq vq gnd 5f
 
 * 0-degree adder: both pairs on line a, so it has the 45-degree adder's delay
-* Nx=2 at 0.6 mA: linear for 17 mV per side; Nx=1 has 36 Ohm of emitter
+* Nx=2 at 0.56 mA: linear for 17 mV per side; Nx=1 has 36 Ohm of emitter
 * resistance, which costs a third of the gain
 xq01p o0n ap t01 gnd npn13G2 Nx=2
 xq01n o0p an t01 gnd npn13G2 Nx=2
@@ -64,11 +65,11 @@ xqqn o45p bn tq gnd npn13G2 Nx=2
 xr45p vq o45p gnd rppd w=4u l=3.03u
 xr45n vq o45n gnd rppd w=4u l=3.03u
 
-* fixed tails: 1.1 mA each (22 x the reference), 44 um2 for 0.4% sigma
-xmt01 t01 ib gnd gnd sg13_lv_nmos w=44u l=1u ng=22 as=6.67p ad=6.38p ps=57.8u pd=55.4u
-xmt02 t02 ib gnd gnd sg13_lv_nmos w=44u l=1u ng=22 as=6.67p ad=6.38p ps=57.8u pd=55.4u
-xmti ti ib gnd gnd sg13_lv_nmos w=44u l=1u ng=22 as=6.67p ad=6.38p ps=57.8u pd=55.4u
-xmtq tq ib gnd gnd sg13_lv_nmos w=44u l=1u ng=22 as=6.67p ad=6.38p ps=57.8u pd=55.4u
+* fixed tails: 0.95 mA each (19 x the reference), 38 um2 for 0.4% sigma
+xmt01 t01 ib gnd gnd sg13_lv_nmos w=38u l=1u ng=19 as=5.8p ad=5.51p ps=50.6u pd=48.2u
+xmt02 t02 ib gnd gnd sg13_lv_nmos w=38u l=1u ng=19 as=5.8p ad=5.51p ps=50.6u pd=48.2u
+xmti ti ib gnd gnd sg13_lv_nmos w=38u l=1u ng=19 as=5.8p ad=5.51p ps=50.6u pd=48.2u
+xmtq tq ib gnd gnd sg13_lv_nmos w=38u l=1u ng=19 as=5.8p ad=5.51p ps=50.6u pd=48.2u
 
 * 45-degree calibration array: code k puts k units on the Q pair and 12-k on the I pair
 xk0 vdd_logic gnd c0 ib ti tq quadrant_cell
@@ -87,8 +88,8 @@ xk11 vdd_logic gnd c11 ib ti tq quadrant_cell
 * 0-degree array at mid-scale: six units on each pair, built as one source a pair.
 * Its tails see the same currents as the 45-degree adder's at mid-scale; the array's
 * switch capacitance on the tails is kept as cw_t01 and cw_t02.
-xmm01 t01 ib gnd gnd sg13_lv_nmos w=4.8u l=1u ng=6 as=1.05p ad=0.93p ps=9.72u pd=8.7u
-xmm02 t02 ib gnd gnd sg13_lv_nmos w=4.8u l=1u ng=6 as=1.05p ad=0.93p ps=9.72u pd=8.7u
+xmm01 t01 ib gnd gnd sg13_lv_nmos w=6.84u l=1u ng=6 as=1.38p ad=1.32p ps=11.8u pd=11.1u
+xmm02 t02 ib gnd gnd sg13_lv_nmos w=6.84u l=1u ng=6 as=1.38p ad=1.32p ps=11.8u pd=11.1u
 
 * wire loads
 cw_o0p o0p gnd 4f

@@ -29,20 +29,23 @@ class Segment:
     sel: int = 0
     swap: int = 0
     det_en: int = 0
+    settle: float = 0.3e-9
+    window: float = 0.25e-9
 
 
 @dataclass
 class Plan:
-    """Segments of one run: the first settles for 'first', each later one for 'settle'."""
+    """Segments of one run. Each settles, then holds its window; pins change at each window's end."""
 
     segments: list
-    first: float = 2.0e-9
-    settle: float = 0.3e-9
-    window: float = 0.25e-9
 
     def windows(self):
-        ends = [self.first + index * (self.settle + self.window) for index in range(len(self.segments))]
-        return [(end - self.window, end) for end in ends]
+        result = []
+        end = 0.0
+        for segment in self.segments:
+            end += segment.settle + segment.window
+            result.append((end - segment.window, end))
+        return result
 
     @property
     def stop(self):
@@ -51,6 +54,11 @@ class Plan:
     def step_times(self):
         """When each segment's pins change: at 0, then at the end of the previous window."""
         return [0.0] + [end for _, end in self.windows()[:-1]]
+
+
+def first(segment, settle=2.0e-9):
+    """The same segment with the longer settling that follows the operating point."""
+    return Segment(segment.codes, segment.sel, segment.swap, segment.det_en, settle, segment.window)
 
 
 def _pwl(levels, times):
@@ -98,7 +106,7 @@ class Runner:
         (self.folder / ".spiceinit").write_text(init)
         self.runs = 0
 
-    def deck(self, name, plan, saves, prf_dbm=-300.0, flo=LO_HZ, extra=""):
+    def deck(self, name, plan, saves, prf_dbm=-300.0, flo=LO_HZ, step=0.5e-12, reltol=None):
         return "\n".join(
             [
                 f"* {name}: RODOC receiver, {len(plan.segments)} segments",
@@ -109,9 +117,9 @@ class Runner:
                 f".param flo={flo:.6g} frf=81g prf_dbm={prf_dbm} plo_dbm=0",
                 f".include {ROOT / 'benches' / 'rodoc_fixture.inc'}",
                 control_sources(plan),
-                extra,
+                f".option reltol={reltol:g}" if reltol else "",
                 ".save " + " ".join(f"v({node})" for node in saves),
-                f".tran 0.25p {plan.stop:.6g} {plan.windows()[0][0] - 10e-12:.6g} 0.25p",
+                f".tran {step:.6g} {plan.stop:.6g} {plan.windows()[0][0] - 10e-12:.6g} {step:.6g}",
                 ".control",
                 "run",
                 "set wr_singlescale",
@@ -124,8 +132,12 @@ class Runner:
         )
 
     def run(self, name, plan, saves, **options):
+        self.run_deck(name, self.deck(name, plan, saves, **options))
+        return read_wrdata(self.folder / f"{name}.txt")
+
+    def run_deck(self, name, text):
         deck = self.folder / f"{name}.sp"
-        deck.write_text(self.deck(name, plan, saves, **options))
+        deck.write_text(text)
         log = self.folder / f"{name}.log"
         with open(log, "w") as out:
             status = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=out, stderr=subprocess.STDOUT)
@@ -133,4 +145,3 @@ class Runner:
         if status.returncode != 0 or "simulation(s) aborted" in text or "Timestep too small" in text:
             raise BenchError(f"ngspice failed on {deck}, see {log}")
         self.runs += 1
-        return read_wrdata(self.folder / f"{name}.txt")

@@ -10,11 +10,17 @@ import sys
 
 import numpy as np
 
-from rodoc import figures
-from rodoc.bench import LO_HZ, LO_LINES, BenchError, Plan, Runner, Segment
-from rodoc.phase import MeasurementError, measure_tones
+from rodoc import figures, qsearch, search
+from rodoc.bench import LO_HZ, LO_LINES, ROOT, BenchError, Plan, Runner, Segment, first
+from rodoc.phase import MeasurementError, measure_tones, read_wrdata
+
+MO = ("xr.xlo.xdet.mo_p", "xr.xlo.xdet.mo_n")
+RF_AVAILABLE_W = 1e-6
+LO_AVAILABLE_W = 1e-3
 
 MID = 6
+# LO-path runs without RF: 1e-3 halves the run time (the 81 GHz chain keeps 1e-4)
+LO_RELTOL = 1e-3
 
 
 def line_phases(waves, window, frequency=LO_HZ):
@@ -31,9 +37,9 @@ def untrimmed(runner):
     balun = ["xr.xlo.bal_p", "xr.xlo.bal_n"]
     polyphase = ["xr.xlo.ip", "xr.xlo.qp", "xr.xlo.in", "xr.xlo.qn"]
     adders = [f"xr.xlo.a{n}p" for n in range(8)]
-    plan = Plan([Segment((MID,) * 4)], first=3e-9, window=1e-9)
+    plan = Plan([Segment((MID,) * 4, settle=1.5e-9, window=0.5e-9)])
     window = plan.windows()[0]
-    waves = runner.run("untrimmed", plan, LO_LINES + balun + polyphase + adders)
+    waves = runner.run("untrimmed", plan, LO_LINES + balun + polyphase + adders, reltol=LO_RELTOL)
 
     spacing = figures.octet_spacing(line_phases(waves, window))
     print(f"error_deg = {spacing.error_deg:.4f}")
@@ -55,8 +61,11 @@ def untrimmed(runner):
 
 
 def trim_range(runner):
-    plan = Plan([Segment((code,) * 4) for code in range(13)])
-    waves = runner.run("trim_range", plan, LO_LINES)
+    plan = Plan(
+        [first(Segment((0,) * 4, window=0.15e-9), settle=1.5e-9)]
+        + [Segment((code,) * 4, settle=0.2e-9, window=0.15e-9) for code in range(1, 13)]
+    )
+    waves = runner.run("trim_range", plan, LO_LINES, reltol=LO_RELTOL)
     gaps = np.array([[adder_gap(line_phases(waves, w), k) for k in range(4)] for w in plan.windows()])
 
     steps = np.diff(gaps, axis=0)
@@ -73,7 +82,108 @@ def trim_range(runner):
     print(f"step_max_deg = {steps.max():.4f}")
 
 
-BENCHES = {"untrimmed": untrimmed, "trim_range": trim_range}
+def window_average(waves, values, window):
+    t0, t1 = window
+    inside = (waves.time >= t0 - 1e-15) & (waves.time <= t1 + 1e-15)
+    if inside.sum() < 10:
+        raise BenchError(f"fewer than 10 samples in the window {t0:g} to {t1:g} s")
+    t = waves.time[inside]
+    return float(np.trapezoid(values[inside], t) / (t[-1] - t[0]))
+
+
+def comparator_threshold(runner):
+    """Multiplier-output voltage at which cmp switches, from a DC sweep with the LO off.
+
+    A differential current into mo_p and mo_n moves the comparator input; the
+    sweep is coarse first, then fine around the switching point. Returns the
+    threshold and the sign of the comparator (+1 when cmp is high above it).
+    """
+    low, high, points = -100e-6, 100e-6, 41
+    for attempt in range(2):
+        name = f"threshold{attempt}"
+        step = (high - low) / (points - 1)
+        deck = "\n".join(
+            [
+                f"* {name}: comparator threshold, LO off",
+                f".include {runner.header}",
+                f".include {runner.netlist}",
+                f".include {ROOT / 'circuits' / 'lo_path.sp'}",
+                f".include {ROOT / 'circuits' / 'rodoc.sp'}",
+                ".param flo=20g frf=81g prf_dbm=-300 plo_dbm=-300",
+                ".param code0=6 code1=6 code2=6 code3=6 sel=0 swap=0 det_en=1",
+                f".include {ROOT / 'benches' / 'rodoc_fixture.inc'}",
+                f".include {ROOT / 'benches' / 'rodoc_static.inc'}",
+                f"iinj {MO[1]} {MO[0]} dc 0",
+                f".dc iinj {low:.6g} {high:.6g} {step:.6g}",
+                ".control",
+                "run",
+                "set wr_singlescale",
+                "set wr_vecnames",
+                f"let vmo = v({MO[0]}) - v({MO[1]})",
+                f"wrdata {name}.txt vmo v(cmp)",
+                ".endc",
+                ".end",
+                "",
+            ]
+        )
+        runner.run_deck(name, deck)
+        waves = read_wrdata(runner.folder / f"{name}.txt", scale="i-sweep")
+        vmo, cmp = waves.column("vmo"), waves.column("v(cmp)")
+        half = 0.5 * float(np.max(cmp) + np.min(cmp))
+        high_side = cmp > half
+        flips = np.flatnonzero(np.diff(high_side.astype(int)))
+        if np.ptp(cmp) < 0.5 or len(flips) != 1:
+            raise BenchError(f"{name}: cmp does not switch once over the sweep (swing {np.ptp(cmp):.3g} V)")
+        k = flips[0]
+        fraction = (half - cmp[k]) / (cmp[k + 1] - cmp[k])
+        current = waves.time[k] + fraction * (waves.time[k + 1] - waves.time[k])
+        threshold = vmo[k] + fraction * (vmo[k + 1] - vmo[k])
+        sign = 1 if (cmp[k + 1] - cmp[k]) * (vmo[k + 1] - vmo[k]) > 0 else -1
+        # second sweep: centred on the switching point, twenty times finer
+        low, high = current - 2 * step, current + 2 * step
+    return threshold, sign
+
+
+def chain_at(runner, codes, name="chain"):
+    """Whole receiver at the searched codes, detector off, RF at -30 dBm: gain and isolation."""
+    plan = Plan([Segment(tuple(codes), settle=2e-9, window=1e-9)])
+    waves = runner.run(name, plan, ["ifl_p", "ifl_n"], prf_dbm=-30.0, step=0.25e-12)
+    tones = measure_tones(waves, ["ifl_p", "ifl_n"], {"if": 1e9, "lo": LO_HZ}, plan.windows()[0])
+    cg = figures.conversion_gain_db(tones["ifl_p"]["if"], tones["ifl_n"]["if"], RF_AVAILABLE_W)
+    isolation = figures.lo_isolation(tones["ifl_p"]["lo"], tones["ifl_n"]["lo"], LO_AVAILABLE_W)
+    print(f"cg_db = {cg:.4f}")
+    print(f"lo_if_isolation_db = {isolation.isolation_db:.3f}")
+    print(f"lo_if_isolation_se_db = {isolation.single_ended_db:.3f}")
+
+
+def calibrated(runner, chain=True):
+    threshold, sign = comparator_threshold(runner)
+    print(f"threshold_mv = {1e3 * threshold:.4f}")
+    results, decisions, waves, schedule = qsearch.run(runner, threshold, sign)
+    codes = [r.code for r in results]
+    spacings = {
+        offset: figures.octet_spacing(line_phases(waves, window))
+        for offset, window in zip(qsearch.FINAL_OFFSETS, schedule.finals)
+    }
+    for k, result in enumerate(results):
+        errors = {offset: abs(spacings[offset].adders[k].error_deg) for offset in spacings}
+        best = min(errors, key=errors.get)
+        print(f"adder{k}_code = {codes[k]}")
+        print(f"adder{k}_first_pass = {result.first.code}")
+        print(f"adder{k}_second_pass = {result.second.code}")
+        print(f"adder{k}_best_fft_code = {min(max(codes[k] + best, 0), search.TOP)}")
+        print(f"adder{k}_error_deg = {spacings[0].adders[k].error_deg:.4f}")
+        print(f"adder{k}_range_end = {int(result.range_end)}")
+    print(f"spacing_error_deg = {spacings[0].spacing_error_deg:.4f}")
+    if chain:
+        chain_at(runner, codes)
+
+
+def trimmed(runner):
+    calibrated(runner, chain=False)
+
+
+BENCHES = {"untrimmed": untrimmed, "trim_range": trim_range, "calibrated": calibrated, "trimmed": trimmed}
 
 
 def main(argv=None):

@@ -16,7 +16,7 @@ from rodoc.phase import MeasurementError, measure_tones, read_wrdata
 
 RF_AVAILABLE_W = 1e-6
 LO_AVAILABLE_W = 1e-3
-WINDOW = (3e-9, 4e-9)
+WINDOW = (2e-9, 3e-9)
 
 
 class PostError(Exception):

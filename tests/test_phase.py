@@ -161,7 +161,7 @@ def test_no_header(good_file):
 
 
 def test_header_of_several_scales(good_file):
-    rewrite_line(good_file, 1, " time  v(a)  time  v(b)")
+    rewrite_line(good_file, 1, " time  v(a)  time  v(b)  time  v(c)")
     with pytest.raises(WaveformFileError, match="wr_singlescale"):
         read_wrdata(good_file)
 
@@ -286,3 +286,22 @@ def test_ngspice_wrdata_end_to_end(tmp_path):
 def test_bad_frequency_refused(good_file):
     with pytest.raises(ToneError, match="positive"):
         measure_tones(good_file, ["v(a)"], {"lo": -20e9}, (1e-9, 2e-9))
+
+
+def test_scale_repeated_once_by_wrdata_all(tmp_path):
+    # 'wrdata FILE all' lists the time vector once more among the others
+    path = tmp_path / "all.txt"
+    t = np.arange(0, 1e-9 + 1e-13, 0.25e-12)
+    rows = ["time a time b"] + [f"{x:.12e} {np.cos(2e10 * np.pi * x):.9e} {x:.12e} 0.5" for x in t]
+    path.write_text("\n".join(rows) + "\n")
+    waves = read_wrdata(path)
+    assert waves.names == ("a", "b")
+    assert waves.values.shape == (len(t), 2)
+
+
+def test_repeated_scale_must_equal_the_first(tmp_path):
+    path = tmp_path / "bad.txt"
+    rows = ["time a time b"] + [f"{k}e-12 0.1 {k + 1}e-12 0.2" for k in range(10)]
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(WaveformFileError, match="differs from the first"):
+        read_wrdata(path)

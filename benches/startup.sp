@@ -1,4 +1,4 @@
-* bias testbench: start-up under a 10 us supply ramp against a forced start
+* startup: bias under a 10 us supply ramp against a forced start
 
 * supplies
 vramp vcc_ramp 0 pwl(0 0 10u {vdd})

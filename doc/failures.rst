@@ -1,0 +1,54 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was built, with its cause and
+the fix now in the circuits. The runs named are scratch runs at tt unless a
+bench is named.
+
+Junction areas a million times too large
+----------------------------------------
+The first quadrant stopped every transient with "timestep too small" at a code
+inverter. The MOS areas had been written as ``as=0.17u`` (square metres, so
+0.17e-6 m2) where 0.17 um2 was meant. The areas are now written in ``p``
+(``as=0.17p``) in every block, and the perimeters stay in ``u``.
+
+Adder and limiter gain lost in the emitter resistance
+-----------------------------------------------------
+The LO driver's limiter had a small-signal gain of 4 where gm*R gave 9. An
+npn13G2 with Nx=1 has about 36 Ohm of emitter resistance, which at 1 mA
+degenerates the pair by a factor of two. The limiter and the adder pairs now
+use Nx=2.
+
+LO drive too small to switch the core
+-------------------------------------
+With one CML stage after the adders, the LO bases saw 117 mV peak against the
+200 mV or so that class-C switching of the core needs (the core gives about
+0 dB at 173 mV and +4.4 dB at 217 mV). The adder outputs were 30 mV per side,
+a tenth of what the limiter needs to limit. The adder tails went from 0.85 to
+1.1 mA, and the driver gained a CML gain stage ahead of the limiter. The LO
+bases now reach about 170 mV at tt.
+
+Line follower cut off on the falling edge
+-----------------------------------------
+At 0.8 mA the driver's follower lagged its input by 22 degrees and lost a
+quarter of the swing: the coupler and the conducting LO base draw more than
+1 mA on the falling edge. It now runs at 1.4 mA.
+
+Class-C current set by the drive amplitude
+------------------------------------------
+A static replica diode gave the LO transistors a current that rose with the
+fourth power of the drive, and an operating point with the LO off that was far
+from the running state. The IF nodes then drifted by about 0.7 V after the LO
+started, through couplers of 1.25 and 5 ns, and spoiled a 1 ns IF window. Each
+driver now has a quarter-size replica of its LO transistor, driven through a
+quarter-size coupler and diode-connected through a four-times bias resistor,
+so the average current is held at the reference with the LO on or off.
+
+Whole-chain transient of nine minutes
+-------------------------------------
+The first whole-chain transient (4 ns, 0.25 ps) took 9.4 minutes, 80% of it
+in device evaluation. The 48 mid-scale calibration cells of the 0-degree
+adders (240 PSP devices) cost most of it. They never switch, so each pair's
+six units became one source of six units' width, with the switches' tail
+capacitance kept as a wire-load estimate. The settling time went from 3 to
+2 ns once the class-C loop held the current from the start.

@@ -1,0 +1,89 @@
+# RODOC
+
+RODOC is a 4x subharmonic downconverter IP for a 76 to 84 GHz E-band receiver in IHP SG13G2. It takes an 81 GHz differential RF signal and a 20 GHz single-ended LO at 0 dBm, and gives a 1 GHz IF into 50 Ohm per side. The core mixes the RF with the fourth LO harmonic, which it builds from eight LO phases 45 degrees apart. Those phases come from current-mode adders, and every 45-degree adder carries twelve complementary calibration cells that a two-pass search sets at power-up from a phase-balance detector.
+
+```
+lo_in --pad--balun--ppf--+--quadrant 0--+                          +--detector--cmp
+                         +--quadrant 1--+--lo_driver x8--taps------+
+                         +--quadrant 2--+        |
+                         +--quadrant 3--+        |
+rf_p/rf_n --rf_match----------------------------shm_core--if_buffer--if_p/if_n
+bias --> every HBT stage, bias_ok                    codes cal0..cal3, sel, swap, det_en (pins)
+```
+
+The circuits are hand-written SPICE subcircuits in `circuits/`, one leaf block a file; `lo_path.sp` and `rodoc.sp` are the two levels above them. The HBT stages run from 2.3 to 2.7 V and the code logic from 1.2 V. In this first cut the calibration codes are pins; the FSM, the phase-domain model and the layout come later.
+
+## Results
+
+Figures at tt (2.5 V, 27 C) from the transistor schematics, simulated by `signoff sim signoff/rodoc.toml BENCH --corner tt` on commit `HEAD` of this file's revision unless stated. Every row, its limit and its state at every corner are in `build/signoff/rodoc/spec/table.md` after a run; unmet rows are listed in `signoff/pending`.
+
+| Figure | Value | Limit | Bench (run) |
+|---|---|---|---|
+| Conversion gain, mid-scale codes, -30 dBm | RESULT_CG | at least -7 dB | chain |
+| Conversion gain, searched codes | RESULT_CGCAL | at least -7 dB | calibrated |
+| Worst-adder spacing error, mid-scale codes | RESULT_UNTRIM | (printed) | untrimmed |
+| Worst-adder spacing error, searched codes | RESULT_SPACING | at most 2 deg | calibrated |
+| LO-to-IF isolation, total 20 GHz power | RESULT_ISO | at least 40 dB | calibrated |
+| Calibration range, worst adder and side | RESULT_RANGE | at least 5 deg | trim_range |
+| Largest calibration step | RESULT_STEP | at most 1.25 deg | trim_range |
+| Supply current at 2.5 V | RESULT_IVCC | at most 80 mA | chain |
+| Largest npn13G2 Vce at 2.7 V, -12 dBm | RESULT_VCE | at most 1.5 V | stress |
+| Bias after a 10 us ramp over forced start | RESULT_START | 0.95 to 1.05 | startup |
+| Whole-chain transient (3 ns, 0.25 ps) | RESULT_TIME | about 2 min planned | chain |
+
+## Getting started
+
+On a fresh machine of this kind (ngspice, the IHP kit under `PDK_ROOT` and `signoff` installed):
+
+```
+make setup                 # virtual environment with the project's Python package
+. .venv/bin/activate
+make chain                 # whole chain at tt; prints cg_db, ivcc_ma, vce_min_v
+make test                  # pytest, then signoff run signoff/rodoc.toml
+```
+
+`make test` is the project's test command, and `.ci/run` calls it. It runs the Python tests and then `signoff run signoff/rodoc.toml`, which simulates every bench at the four locked corners and judges each row. [signoff](https://example.invalid) is a tool this project needs and does not contain; its last line is the verdict, and only SIGNOFF PASS is signed off. Until every row is met, a run ends SIGNOFF OPEN with every open item listed in `signoff/pending`.
+
+## Ports
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| lo_in | in | 0 dBm from 50 Ohm, 18.75 to 20.75 GHz | LO, single-ended |
+| rf_p, rf_n | in | -30 dBm differential from 2 x 50 Ohm | RF, 76 to 84 GHz |
+| if_p, if_n | out | into 50 Ohm each, AC-coupled off chip | IF, gain counted on the differential power |
+| cal0 to cal3 [11:0] | in | vdd_logic CMOS | thermometer code of each 45-degree adder; code k sets bits 0 to k-1 |
+| sel [1:0] | in | vdd_logic CMOS | quadrant that the detector watches |
+| swap | in | vdd_logic CMOS | exchanges the two neighbour selectors, which inverts the sense of cmp |
+| det_en | in | vdd_logic CMOS | detector multipliers and comparator on |
+| cmp | out | vdd_logic CMOS | 1 when the 0-to-45 spacing of the watched quadrant is the smaller (swap low) |
+| bias_ok | out | vdd_logic CMOS | reference current above half its value |
+| vcc, vdd_logic, gnd | supply | 2.3 to 2.7 V, 1.08 to 1.32 V | |
+
+A search may start only once vcc is at least 2.3 V and the LO is present; bias_ok alone does not say that the supply or the LO is valid. A new start repeats the search.
+
+## Benches
+
+| Bench | Kind | Figures | Time at tt |
+|---|---|---|---|
+| chain | deck, `rodoc.post chain` | cg_db, ivcc_ma, vce_min_v, lo_if_isolation_db | TIME_CHAIN |
+| calibrated | command, `rodoc.lopath calibrated` | two-pass search in one transient, then the chain at the codes found | TIME_CAL |
+| trimmed | command, `rodoc.lopath trimmed` | the search and the LO path only, 5 seeds at slow_hot | TIME_TRIMMED |
+| untrimmed | command, `rodoc.lopath untrimmed` | error_deg at mid-scale codes, third harmonics, I/Q error | TIME_UNTRIM |
+| trim_range | command, `rodoc.lopath trim_range` | range_deg, step_max_deg, all thirteen codes in one transient | TIME_TRIM |
+| stress | deck, `rodoc.post stress` | vce_max_v over every npn13G2, detector on and off | TIME_STRESS |
+| startup | deck | settled_ratio | TIME_START |
+
+The command benches run ngspice on the sign-off tool's header and cells. The search runs the FSM's algorithm (`rodoc/search.py`) inside one transient: the control script stops after each decision, averages the multiplier output over whole LO periods, compares it with the comparator threshold found by a DC sweep at the same corner and seed, and alters the codes before it resumes. LO-path runs without RF use reltol 1e-3, which halves their time; the 81 GHz chain keeps 1e-4 and 0.25 ps steps, because 0.5 ps steps read the gain 0.4 dB low.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | the SPICE subcircuits |
+| benches/ | sign-off decks, the test fixture, and block testbenches in benches/blocks |
+| rodoc/ | Python package: FFT phase extractor, figures, search, bench runners, sizing-table generators |
+| tests/ | pytest tests; tests/cases for inputs the project writes |
+| doc/ | design review, design failures, sizing tables |
+| signoff/ | sign-off configuration, the locked limits, the pending list |
+
+The sizing tables in `doc/tables/` are generated from the kit's models by `make tables` and committed with their generator named in their first line. `benches/npn_nodes.inc` is generated from the circuits by `make generated`, and CI fails when it is stale.
