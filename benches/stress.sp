@@ -8,8 +8,8 @@
 
 .include benches/npn_nodes.inc
 
-* 2 ns to settle, then 1 ns: one whole IF period of swing
-.tran 0.25p 3n 1.99n 0.25p
+* 1.5 ns to settle, then 1 ns: one whole IF period of swing
+.tran 0.25p 2.5n 1.49n 0.25p
 
 .control
 run

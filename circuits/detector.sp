@@ -230,6 +230,8 @@ xmd gnd ib den n0p n0n hn1p hn1n dmp dmn detector_gilbert
 * 400 Ohm puts the dummy collectors at the level of mo_p and mo_n
 xrdp vcc dmp gnd rppd w=4u l=5.89u
 xrdn vcc dmn gnd rppd w=4u l=5.89u
+cw_dmp dmp gnd 4f
+cw_dmn dmn gnd 4f
 
 * product loads: 200 Ohm at 0.5 mA each
 xrmp vcc mo_p gnd rppd w=4u l=2.81u
@@ -256,6 +258,8 @@ xrf2p lx_p lp_p gnd rppd w=0.5u l=19.19u
 xrf2n lx_n lp_n gnd rppd w=0.5u l=19.19u
 xcf2p lp_p gnd cap_cmim w=13u l=13u
 xcf2n lp_n gnd cap_cmim w=13u l=13u
+cw_lx_p lx_p gnd 3f
+cw_lx_n lx_n gnd 3f
 cw_lp_p lp_p gnd 3f
 cw_lp_n lp_n gnd 3f
 
@@ -267,6 +271,8 @@ xrcfp cf_p cs_p gnd rppd w=0.5u l=82.44u
 xrcfn cf_n cs_n gnd rppd w=0.5u l=82.44u
 xmcfp cs_p ib gnd gnd sg13_lv_nmos w=1.6u l=1u as=0.464p ad=0.464p ps=3.78u pd=3.78u
 xmcfn cs_n ib gnd gnd sg13_lv_nmos w=1.6u l=1u as=0.464p ad=0.464p ps=3.78u pd=3.78u
+cw_cf_p cf_p gnd 2f
+cw_cf_n cf_n gnd 2f
 
 * comparator pair, 40 uA, folded into the logic domain by thick-oxide pMOS mirrors
 xqap ya_p cf_p ta gnd npn13G2 Nx=1

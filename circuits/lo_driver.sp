@@ -40,20 +40,19 @@ xrl2 vcc c2 gnd rppd w=4u l=6.89u
 
 * line follower: 1 mA, at the peak that the coupler and the conducting LO base
 * draw on the falling edge; Nx=2 for 35 Ohm out
-xqe vcce c1 e1 gnd npn13G2 Nx=2
+xqe vcce c1 tap gnd npn13G2 Nx=2
 xrce vcc vcce gnd rppd w=4u l=0.7u
 * 250 Ohm keeps the sink under 1.2 V at 2.7 V
-xre1 e1 s1 gnd rppd w=4u l=3.62u
+xre1 tap s1 gnd rppd w=4u l=3.62u
 xmse s1 ib gnd gnd sg13_lv_nmos w=40u l=1u ng=20 as=6.09p ad=5.8p ps=52.6u pd=50.2u
 
-* detector tap: 0.15 mA follower on the other collector
-xqt vcce c2 tap gnd npn13G2 Nx=1
-xret tap st gnd rppd w=1u l=7.5u
-xmst st ib gnd gnd sg13_lv_nmos w=6u l=1u ng=3 as=1.02p ad=0.87p ps=9.0u pd=7.6u
+* The line follower's output is also the detector tap. A tap follower of its own at
+* 0.15 to 0.3 mA slewed on the 50 fF of the detector inputs and gave the selectors
+* a third of the swing.
 
 * class-C drive: 100 fF coupler, five times the 21 fF LO base, 0.8 of the swing;
 * 600 Ohm bias feed, well above the coupler's 80 Ohm at 20 GHz
-xclo e1 lo cap_cmim w=8.2u l=8.2u
+xclo tap lo cap_cmim w=8.2u l=8.2u
 cw_clo lo gnd 8f
 xrbl vb lo gnd rppd w=1u l=2.06u
 
@@ -67,7 +66,7 @@ xmpn pd ib gnd gnd sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 * 125 uA reference, 5 x the 25 uA copy
 xmpo vb pd vcc vcc sg13_hv_pmos w=10u l=1u ng=2 as=2.0p ad=2.9p ps=12.6u pd=21.2u
 xqr vb br gnd gnd npn13G2 Nx=1
-xcr e1 br cap_cmim w=4.1u l=4.1u
+xcr tap br cap_cmim w=4.1u l=4.1u
 cw_cr br gnd 2f
 xrbr vb br gnd rppd w=1u l=9.1u
 * 1 pF holds the loop's unity gain near 0.8 GHz, below the 1.8 GHz pole of the bias resistor and base node
@@ -78,8 +77,7 @@ cw_p1 p1 gnd 4f
 cw_p2 p2 gnd 4f
 cw_c1 c1 gnd 4f
 cw_c2 c2 gnd 4f
-cw_e1 e1 gnd 4f
-cw_tap tap gnd 3f
+cw_tap tap gnd 4f
 cw_tp tp gnd 5f
 cw_te te gnd 5f
 .ends lo_driver

@@ -37,7 +37,7 @@ def untrimmed(runner):
     balun = ["xr.xlo.bal_p", "xr.xlo.bal_n"]
     polyphase = ["xr.xlo.ip", "xr.xlo.qp", "xr.xlo.in", "xr.xlo.qn"]
     adders = [f"xr.xlo.a{n}p" for n in range(8)]
-    plan = Plan([Segment((MID,) * 4, settle=1.5e-9, window=0.5e-9)])
+    plan = Plan([Segment((MID,) * 4, settle=1.5e-9, window=0.25e-9)])
     window = plan.windows()[0]
     waves = runner.run("untrimmed", plan, LO_LINES + balun + polyphase + adders, reltol=LO_RELTOL)
 
@@ -53,9 +53,11 @@ def untrimmed(runner):
     print(f"balun_h3_pct = {100 * balun_h3:.3f}")
     print(f"adder_h3_pct = {100 * adder_h3:.3f}")
 
-    ip, qp, in_, qn = (tones[n]["f1"] for n in polyphase)
-    quadrature = figures.wrap_deg(ip.phase_deg - qp.phase_deg) - 90.0
-    balance = 20 * np.log10(qp.amplitude / ip.amplitude)
+    # the adder pairs see the differential lines
+    ip, qp, in_, qn = (tones[n]["f1"].phasor for n in polyphase)
+    i_line, q_line = ip - in_, qp - qn
+    quadrature = figures.wrap_deg(np.degrees(np.angle(i_line) - np.angle(q_line))) - 90.0
+    balance = 20 * np.log10(abs(q_line) / abs(i_line))
     print(f"iq_error_deg = {quadrature:.4f}")
     print(f"iq_balance_db = {balance:.4f}")
 
@@ -159,11 +161,21 @@ def chain_at(runner, codes, name="chain"):
 def calibrated(runner, chain=True):
     threshold, sign = comparator_threshold(runner)
     print(f"threshold_mv = {1e3 * threshold:.4f}")
-    results, decisions, waves, schedule = qsearch.run(runner, threshold, sign)
+    results, decisions = qsearch.run(runner, threshold, sign)
     codes = [r.code for r in results]
+    for line in decisions:
+        print("* decision {} quadrant {} code {} swap {} mo {} cmp {}".format(*line))
+
+    # the codes found, one below and one above, detector off
+    holds = []
+    for offset in (-1, 1, 0):
+        trial = tuple(min(max(c + offset, 0), search.TOP) for c in codes)
+        holds.append(Segment(trial, settle=1.5e-9 if not holds else 0.25e-9, window=0.15e-9))
+    plan = Plan(holds)
+    waves = runner.run("holds", plan, LO_LINES, reltol=LO_RELTOL)
     spacings = {
         offset: figures.octet_spacing(line_phases(waves, window))
-        for offset, window in zip(qsearch.FINAL_OFFSETS, schedule.finals)
+        for offset, window in zip((-1, 1, 0), plan.windows())
     }
     for k, result in enumerate(results):
         errors = {offset: abs(spacings[offset].adders[k].error_deg) for offset in spacings}

@@ -17,6 +17,7 @@ from rodoc.phase import MeasurementError, measure_tones, read_wrdata
 RF_AVAILABLE_W = 1e-6
 LO_AVAILABLE_W = 1e-3
 WINDOW = (2e-9, 3e-9)
+STRESS_WINDOW = (1.5e-9, 2.5e-9)
 
 
 class PostError(Exception):
@@ -85,7 +86,7 @@ def stress(folder):
     highest = (-np.inf, "")
     for case in ("det_on", "det_off"):
         waves = read_wrdata(folder / f"stress_{case}.txt")
-        _, high = vce_extremes(waves, WINDOW)
+        _, high = vce_extremes(waves, STRESS_WINDOW)
         print(f"vce_max_{case}_v = {high[0]:.4f}")
         highest = max(highest, high)
     print(f"vce_max_v = {highest[0]:.4f}")

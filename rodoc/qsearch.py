@@ -1,12 +1,9 @@
-"""The two-pass calibration search on transistors, in one ngspice transient.
+"""The two-pass calibration search on transistors, one ngspice transient a quadrant.
 
 The FSM's algorithm (rodoc.search) runs in the deck's control section: the
 transient stops after each decision, the control script averages the
-multiplier output over whole LO periods of each quadrant's window, compares it
-with the comparator's own threshold, and moves the codes with 'alter' before
-it resumes. All four quadrants are searched together; sel steps through them
-in every decision. After the second pass the codes found, one below and one
-above are held with the detector off, for the FFT spacing.
+multiplier output over whole LO periods, compares it with the comparator's own
+threshold, and moves the code with 'alter' before it resumes.
 """
 
 import os
@@ -14,12 +11,13 @@ import re
 
 from rodoc import search
 from rodoc.bench import LO_LINES, ROOT, BenchError, EDGE
-from rodoc.phase import read_wrdata
 
 MO = ("xr.xlo.xdet.mo_p", "xr.xlo.xdet.mo_n")
 SETTLE_FIRST = 1.5e-9
 SETTLE_CODE = 0.25e-9
-SETTLE_SEL = 0.1e-9
+# the detector's selectors take about a nanosecond to follow sel or swap (their idle
+# pairs run at 10 uA), so each quadrant is searched in a run of its own with sel fixed
+SETTLE_SWAP = 1.5e-9
 WINDOW = 0.1e-9
 FINAL_SETTLE = 0.25e-9
 FINAL_WINDOW = 0.15e-9
@@ -28,38 +26,27 @@ PASS_DECISIONS = search.DECISIONS
 
 
 class Schedule:
-    """Times of every window of the search transient, and of the final holds."""
+    """Times of every decision window of one quadrant's search, and of the final holds."""
 
-    def __init__(self):
+    def __init__(self, finals=False):
         self.decisions = []
         time = SETTLE_FIRST - SETTLE_CODE
         for decision in range(2 * PASS_DECISIONS):
-            windows = []
-            for quadrant in range(4):
-                time += (SETTLE_CODE if quadrant == 0 else SETTLE_SEL)
-                windows.append((time, time + WINDOW))
-                time += WINDOW
-            self.decisions.append(windows)
+            time += SETTLE_SWAP if decision == PASS_DECISIONS else SETTLE_CODE
+            self.decisions.append((time, time + WINDOW))
+            time += WINDOW
         self.finals = []
-        for _ in FINAL_OFFSETS:
+        for _ in FINAL_OFFSETS if finals else ():
             time += FINAL_SETTLE
             self.finals.append((time, time + FINAL_WINDOW))
             time += FINAL_WINDOW
         self.stop = time
 
-    def sel_changes(self):
-        """(time, sel) after the first: sel moves at each window's end."""
-        changes = []
-        for windows in self.decisions:
-            for quadrant, (_, end) in enumerate(windows):
-                changes.append((end, (quadrant + 1) % 4))
-        return changes
-
     def pass_change(self):
-        return self.decisions[PASS_DECISIONS - 1][-1][1]
+        return self.decisions[PASS_DECISIONS - 1][1]
 
     def detector_off(self):
-        return self.decisions[-1][-1][1]
+        return self.decisions[-1][1]
 
 
 def _pwl(points, vdd_logic):
@@ -75,9 +62,9 @@ def _pwl(points, vdd_logic):
     return "pwl(" + " ".join(text) + ")"
 
 
-def deck(runner, schedule, threshold, sign, vdd_logic, name="search"):
+def deck(runner, schedule, quadrant, threshold, sign, vdd_logic, name):
     lines = [
-        f"* {name}: two-pass calibration search, quasi-static, four quadrants at once",
+        f"* {name}: two-pass calibration search of quadrant {quadrant}, quasi-static",
         f".include {runner.header}",
         f".include {runner.netlist}",
         f".include {ROOT / 'circuits' / 'lo_path.sp'}",
@@ -86,68 +73,55 @@ def deck(runner, schedule, threshold, sign, vdd_logic, name="search"):
         f".include {ROOT / 'benches' / 'rodoc_fixture.inc'}",
         "* code pins: each from a DC source that the control script alters, 20 ps RC edge",
     ]
-    for quadrant in range(4):
+    for q in range(4):
         for bit in range(12):
-            level = vdd_logic if bit < 6 else 0.0
-            lines.append(f"vcal{quadrant}_{bit} cals{quadrant}_{bit} 0 dc {level:.4g}")
-            lines.append(f"rcal{quadrant}_{bit} cals{quadrant}_{bit} cal{quadrant}_{bit} 1k")
-            lines.append(f"ccal{quadrant}_{bit} cal{quadrant}_{bit} 0 20f")
-    sel = [(0.0, 0)] + schedule.sel_changes()
-    lines.append(f"vsel0 sel0 0 {_pwl([(t, s & 1) for t, s in sel], vdd_logic)}")
-    lines.append(f"vsel1 sel1 0 {_pwl([(t, (s >> 1) & 1) for t, s in sel], vdd_logic)}")
+            level = vdd_logic if bit < search.TOP // 2 else 0.0
+            lines.append(f"vcal{q}_{bit} cals{q}_{bit} 0 dc {level:.4g}")
+            lines.append(f"rcal{q}_{bit} cals{q}_{bit} cal{q}_{bit} 1k")
+            lines.append(f"ccal{q}_{bit} cal{q}_{bit} 0 20f")
+    lines.append(f"vsel0 sel0 0 dc {(quadrant & 1) * vdd_logic:.4g}")
+    lines.append(f"vsel1 sel1 0 dc {((quadrant >> 1) & 1) * vdd_logic:.4g}")
     lines.append(f"vswap swap 0 {_pwl([(0.0, 0), (schedule.pass_change(), 1)], vdd_logic)}")
-    lines.append(f"vdet det_en 0 {_pwl([(0.0, 1), (schedule.detector_off(), 0)], vdd_logic)}")
-    lines.append(".save " + " ".join(f"v({node})" for node in LO_LINES + list(MO)))
+    lines.append(f"vdet det_en 0 dc {vdd_logic:.4g}")
+    lines.append(".save " + " ".join(f"v({node})" for node in MO))
     lines.append(".option reltol=1e-3")
     lines.append(f".tran 0.5p {schedule.stop:.6g} 0 0.5p")
     lines.append(".control")
-
-    stops = [windows[-1][1] for windows in schedule.decisions]
-    for time in stops:
-        lines.append(f"stop when time = {time:.6g}")
-    for quadrant in range(4):
-        lines.append(f"let low{quadrant} = 0")
-        lines.append(f"let high{quadrant} = {search.TOP}")
-        lines.append(f"let mid{quadrant} = {search.TOP // 2}")
+    for _, end in schedule.decisions:
+        lines.append(f"stop when time = {end:.6g}")
+    lines.append("let low = 0")
+    lines.append(f"let high = {search.TOP}")
+    lines.append(f"let mid = {search.TOP // 2}")
     lines.append("run")
-
-    for decision, windows in enumerate(schedule.decisions):
+    for decision, (t0, t1) in enumerate(schedule.decisions):
         swap = 1 if decision >= PASS_DECISIONS else 0
-        lines.append(f"let vmo = v({MO[0]}) - v({MO[1]})")
-        for quadrant, (t0, t1) in enumerate(windows):
-            lines.append(f"meas tran m{quadrant} avg vmo from={t0:.6g} to={t1:.6g}")
-            lines.append(f"let c{quadrant} = ({sign} * (m{quadrant} - ({threshold:.6g}))) gt 0")
-            lines.append(f"let s{quadrant} = c{quadrant} + {swap} - 2 * c{quadrant} * {swap}")
-            lines.append(f"if low{quadrant} lt high{quadrant}")
-            lines.append(f"  if s{quadrant} gt 0.5")
-            lines.append(f"    let low{quadrant} = mid{quadrant} + 1")
-            lines.append("  else")
-            lines.append(f"    let high{quadrant} = mid{quadrant}")
-            lines.append("  end")
-            lines.append("end")
-            lines.append(
-                f'echo "decision {decision} quadrant {quadrant} code $&mid{quadrant} swap {swap} '
-                f'mo $&m{quadrant} cmp $&c{quadrant}"'
-            )
+        lines += [
+            f"let vmo = v({MO[0]}) - v({MO[1]})",
+            f"meas tran mo avg vmo from={t0:.6g} to={t1:.6g}",
+            f"let c = ({sign} * (mo - ({threshold:.6g}))) gt 0",
+            f"let s = c + {swap} - 2 * c * {swap}",
+            "if low lt high",
+            "  if s gt 0.5",
+            "    let low = mid + 1",
+            "  else",
+            "    let high = mid",
+            "  end",
+            "end",
+            f'echo "decision {decision} quadrant {quadrant} code $&mid swap {swap} mo $&mo cmp $&c"',
+        ]
         if decision == PASS_DECISIONS - 1:
-            for quadrant in range(4):
-                lines.append(f"let first{quadrant} = low{quadrant}")
-                lines.append(f"let low{quadrant} = 0")
-                lines.append(f"let high{quadrant} = {search.TOP}")
+            lines += ["let first = low", "let low = 0", f"let high = {search.TOP}"]
         if decision == 2 * PASS_DECISIONS - 1:
-            for quadrant in range(4):
-                lines.append(f"let second{quadrant} = low{quadrant}")
-                lines.append(f"let code{quadrant} = floor((first{quadrant} + second{quadrant}) / 2)")
-                lines.append(f'echo "result quadrant {quadrant} first $&first{quadrant} '
-                             f'second $&second{quadrant} code $&code{quadrant}"')
-            _final_alters(lines, schedule, vdd_logic)
-        else:
-            for quadrant in range(4):
-                lines.append(f"let mid{quadrant} = floor((low{quadrant} + high{quadrant}) / 2)")
-                _alter_code(lines, quadrant, f"mid{quadrant}", vdd_logic)
+            lines += [
+                "let second = low",
+                "let code = floor((first + second) / 2)",
+                f'echo "result quadrant {quadrant} first $&first second $&second code $&code"',
+            ]
+            break
+        lines.append("let mid = floor((low + high) / 2)")
+        _alter_code(lines, quadrant, "mid", vdd_logic)
         lines.append("resume")
-
-    lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt all", ".endc", ".end", ""]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -160,46 +134,27 @@ def _alter_code(lines, quadrant, variable, vdd_logic):
         lines.append("end")
 
 
-def _final_alters(lines, schedule, vdd_logic):
-    """The final holds run without further stops: their code steps come from breakpoints."""
-    # each final hold is reached by a stop and an alter
-    for n, offset in enumerate(FINAL_OFFSETS):
-        for quadrant in range(4):
-            lines.append(f"let hold{quadrant} = code{quadrant} + ({offset})")
-            lines.append(f"if hold{quadrant} lt 0")
-            lines.append(f"  let hold{quadrant} = 0")
-            lines.append("end")
-            lines.append(f"if hold{quadrant} gt {search.TOP}")
-            lines.append(f"  let hold{quadrant} = {search.TOP}")
-            lines.append("end")
-            _alter_code(lines, quadrant, f"hold{quadrant}", vdd_logic)
-        if n < len(FINAL_OFFSETS) - 1:
-            lines.append(f"stop when time = {schedule.finals[n][1]:.6g}")
-            lines.append("resume")
-
-
 RESULT = re.compile(r"result quadrant (\d) first (\S+) second (\S+) code (\S+)")
 DECISION = re.compile(r"decision (\d) quadrant (\d) code (\S+) swap (\d) mo (\S+) cmp (\S+)")
 
 
 def run(runner, threshold, sign, name="search"):
-    """Runs the search; returns (results, decisions, waveforms, schedule)."""
+    """Searches the four quadrants, one run each; returns the Results and the decision lines."""
     vdd_logic = float(os.environ.get("SIGNOFF_VDD_LOGIC", "1.2"))
     schedule = Schedule()
-    runner.run_deck(name, deck(runner, schedule, threshold, sign, vdd_logic, name))
-    log = (runner.folder / f"{name}.log").read_text(errors="replace")
-    found = {int(q): (int(float(a)), int(float(b)), int(float(c))) for q, a, b, c in RESULT.findall(log)}
-    if sorted(found) != [0, 1, 2, 3]:
-        raise BenchError(f"{name}: the search printed results for quadrants {sorted(found)}, not all four")
-    decisions = DECISION.findall(log)
-    if len(decisions) != 2 * PASS_DECISIONS * 4:
-        raise BenchError(f"{name}: {len(decisions)} decisions in the log, expected {2 * PASS_DECISIONS * 4}")
-    results = []
+    results, decisions = [], []
     for quadrant in range(4):
-        first, second, code = found[quadrant]
-        result = search.Result(search.Pass(first), search.Pass(second))
-        if result.code != code:
-            raise BenchError(f"{name}: quadrant {quadrant} kept {code}, the rule gives {result.code}")
+        label = f"{name}{quadrant}"
+        runner.run_deck(label, deck(runner, schedule, quadrant, threshold, sign, vdd_logic, label))
+        log = (runner.folder / f"{label}.log").read_text(errors="replace")
+        found = RESULT.findall(log)
+        steps = DECISION.findall(log)
+        if len(found) != 1 or len(steps) != 2 * PASS_DECISIONS:
+            raise BenchError(f"{label}: {len(found)} results and {len(steps)} decisions in the log")
+        _, first, second, code = found[0]
+        result = search.Result(search.Pass(int(float(first))), search.Pass(int(float(second))))
+        if result.code != int(float(code)):
+            raise BenchError(f"{label}: kept {code}, the rule gives {result.code}")
         results.append(result)
-    waves = read_wrdata(runner.folder / f"{name}.txt")
-    return results, decisions, waves, schedule
+        decisions += steps
+    return results, decisions

@@ -42,7 +42,7 @@ make chain                 # whole chain at tt; prints cg_db, ivcc_ma, vce_min_v
 make test                  # pytest, then signoff run signoff/rodoc.toml
 ```
 
-`make test` is the project's test command, and `.ci/run` calls it. It runs the Python tests and then `signoff run signoff/rodoc.toml`, which simulates every bench at the four locked corners and judges each row. [signoff](https://example.invalid) is a tool this project needs and does not contain; its last line is the verdict, and only SIGNOFF PASS is signed off. Until every row is met, a run ends SIGNOFF OPEN with every open item listed in `signoff/pending`.
+`make test` is the project's test command, and `.ci/run` calls it. It runs the Python tests and then `signoff run signoff/rodoc.toml`, which simulates every bench at the four locked corners and judges each row. `signoff` is a tool this project needs and does not contain (on this kind of machine it is installed as /usr/local/bin/signoff; `signoff help` describes it). Its last line is the verdict, and only SIGNOFF PASS is signed off. Until every row is met, a run ends SIGNOFF OPEN with every open item listed in `signoff/pending`.
 
 ## Ports
 
