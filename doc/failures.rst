@@ -52,3 +52,37 @@ adders (240 PSP devices) cost most of it. They never switch, so each pair's
 six units became one source of six units' width, with the switches' tail
 capacitance kept as a wire-load estimate. The settling time went from 3 to
 2 ns once the class-C loop held the current from the start.
+
+Calibration range compressed by the emitter resistance
+------------------------------------------------------
+With unit currents of 0.018 of the fixed tail, ``trim_range`` at tt gave
++/-3.6 degrees where +/-5.6 was planned. The adder pairs' gain follows their
+tail current only through gm/(1 + gm*RE), which leaves 0.72 of the ideal phase
+slope. The units are now 0.03 of the tail, and ``trim_range`` at tt reads
+5.76 degrees with steps of at most 0.99 degree.
+
+Supply current over the limit
+-----------------------------
+The first whole chain drew 90.6 mA at tt (``chain``), against 80 mA. The LO
+drivers had grown to 4.4 mA each. The driver's gain stage, limiter and
+follower were cut to 0.7, 1.3 and 1 mA, the adder tails to 0.95 mA, the
+polyphase output followers to 1.2 mA, and the driver's detector-tap follower
+was removed (see below). The chain then drew 78.3 mA.
+
+Detector tap follower slewing
+-----------------------------
+In the whole chain the detector's selectors gave 43 mV at 20 GHz and the
+multiplier output did not follow the code at all, so the search ran both passes
+to the ends of the range. The driver's tap follower, cut to 0.15 mA, slewed on
+the 50 fF of the detector inputs and delivered 67 mV. The detector now taps
+the line follower itself, and its output moves by about 1.45 mV a code.
+
+Quasi-static search upset by selector settling
+----------------------------------------------
+The first search stepped sel through the four quadrants within each decision,
+with 0.1 ns to settle. The detector's selectors take about a nanosecond to
+follow sel or swap, because their idle pairs run at 10 uA, so the windows
+read values of the previous selection. Each quadrant is now searched in a run
+of its own with sel fixed, with 1.5 ns to settle after the operating point and
+after the swap, and 0.25 ns after each code step (a code step moves the
+multiplier output within that time).

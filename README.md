@@ -66,14 +66,14 @@ A search may start only once vcc is at least 2.3 V and the LO is present; bias_o
 | Bench | Kind | Figures | Time at tt |
 |---|---|---|---|
 | chain | deck, `rodoc.post chain` | cg_db, ivcc_ma, vce_min_v, lo_if_isolation_db | TIME_CHAIN |
-| calibrated | command, `rodoc.lopath calibrated` | two-pass search in one transient, then the chain at the codes found | TIME_CAL |
+| calibrated | command, `rodoc.lopath calibrated` | two-pass search, one transient a quadrant, then the LO path and the chain at the codes found | TIME_CAL |
 | trimmed | command, `rodoc.lopath trimmed` | the search and the LO path only, 5 seeds at slow_hot | TIME_TRIMMED |
 | untrimmed | command, `rodoc.lopath untrimmed` | error_deg at mid-scale codes, third harmonics, I/Q error | TIME_UNTRIM |
 | trim_range | command, `rodoc.lopath trim_range` | range_deg, step_max_deg, all thirteen codes in one transient | TIME_TRIM |
 | stress | deck, `rodoc.post stress` | vce_max_v over every npn13G2, detector on and off | TIME_STRESS |
 | startup | deck | settled_ratio | TIME_START |
 
-The command benches run ngspice on the sign-off tool's header and cells. The search runs the FSM's algorithm (`rodoc/search.py`) inside one transient: the control script stops after each decision, averages the multiplier output over whole LO periods, compares it with the comparator threshold found by a DC sweep at the same corner and seed, and alters the codes before it resumes. LO-path runs without RF use reltol 1e-3, which halves their time; the 81 GHz chain keeps 1e-4 and 0.25 ps steps, because 0.5 ps steps read the gain 0.4 dB low.
+The command benches run ngspice on the sign-off tool's header and cells. The search runs the FSM's algorithm (`rodoc/search.py`) inside one transient for each quadrant, with sel fixed: the control script stops after each decision, averages the multiplier output over whole LO periods, compares it with the comparator threshold found by a DC sweep at the same corner and seed, and alters the code before it resumes. LO-path runs without RF use reltol 1e-3, which halves their time; the 81 GHz chain keeps 1e-4 and 0.25 ps steps, because 0.5 ps steps read the gain 0.4 dB low.
 
 ## Layout of the repository
 
