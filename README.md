@@ -15,21 +15,23 @@ The circuits are hand-written SPICE subcircuits in `circuits/`, one leaf block a
 
 ## Results
 
-Figures at tt (2.5 V, 27 C) from the transistor schematics, simulated by `signoff sim signoff/rodoc.toml BENCH --corner tt` on commit `HEAD` of this file's revision unless stated. Every row, its limit and its state at every corner are in `build/signoff/rodoc/spec/table.md` after a run; unmet rows are listed in `signoff/pending`.
+Figures from the transistor schematics at tt (2.5 V, 27 C) unless a corner is named, from the whole sign-off run (`.ci/run`) on commit 1fc8f2b. Since then the LO drivers tap the detector from the line follower and the search runs one quadrant a transient; the search figure below comes from that later circuit (a scratch run of quadrant 0 at tt). Every row and its state at every corner are written to `build/signoff/rodoc/spec/table.md` by a run; unmet rows are listed with their best figures in `signoff/pending`.
 
-| Figure | Value | Limit | Bench (run) |
+| Figure | Value | Limit | Bench |
 |---|---|---|---|
-| Conversion gain, mid-scale codes, -30 dBm | RESULT_CG | at least -7 dB | chain |
-| Conversion gain, searched codes | RESULT_CGCAL | at least -7 dB | calibrated |
-| Worst-adder spacing error, mid-scale codes | RESULT_UNTRIM | (printed) | untrimmed |
-| Worst-adder spacing error, searched codes | RESULT_SPACING | at most 2 deg | calibrated |
-| LO-to-IF isolation, total 20 GHz power | RESULT_ISO | at least 40 dB | calibrated |
-| Calibration range, worst adder and side | RESULT_RANGE | at least 5 deg | trim_range |
-| Largest calibration step | RESULT_STEP | at most 1.25 deg | trim_range |
-| Supply current at 2.5 V | RESULT_IVCC | at most 80 mA | chain |
-| Largest npn13G2 Vce at 2.7 V, -12 dBm | RESULT_VCE | at most 1.5 V | stress |
-| Bias after a 10 us ramp over forced start | RESULT_START | 0.95 to 1.05 | startup |
-| Whole-chain transient (3 ns, 0.25 ps) | RESULT_TIME | about 2 min planned | chain |
+| Conversion gain, mid-scale codes, -30 dBm | -3.6 dB (fast_cold +4.4, slow_cold -9.2, slow_hot -32.2) | at least -7 dB | chain |
+| Spacing error at mid-scale codes, worst adder | 1.79 deg (code 5: 0.82 deg) | printed | trim_range, code 6 |
+| Spacing error with the searched codes, worst adder | 2.61 deg in that run, whose detector did not follow the code; quadrant 0 now finds code 5 | at most 2 deg | calibrated |
+| Before-trim spread, 20 seeds at slow_hot | -13.3 to +11.1 deg (mean +/- 3 sigma) | stretch, +/-5 deg | untrimmed |
+| LO-to-IF isolation, total 20 GHz power | 53.1 dB (47.2 to 62.6 over the corners) | at least 40 dB | calibrated |
+| Calibration range, worst adder and side | 5.74 deg (5.16 to 6.02 over the corners) | at least 5 deg | trim_range |
+| Largest calibration step | 0.99 deg (at most 1.05 over the corners) | at most 1.25 deg | trim_range |
+| Supply current at 2.5 V | 78.3 mA | at most 80 mA | chain |
+| Largest npn13G2 Vce at 2.7 V, -12 dBm RF | 1.34 V (slow_hot) | at most 1.5 V | stress |
+| Bias after a 10 us ramp over forced start | 1.000 at every corner | 0.95 to 1.05 | startup |
+| Whole-chain transient, 3 ns at 0.25 ps | 9 minutes alone, 12 under a full run | about 2 minutes planned | chain |
+
+The whole-chain run is far over the 2 minutes planned: 80% of its time is device evaluation, and the receiver has about 580 PSP MOS devices, 200 self-heating npn13G2 and 230 rppd. The whole sign-off run took 82 minutes on 8 cores, against the 30 minutes aimed at.
 
 ## Getting started
 
@@ -63,15 +65,18 @@ A search may start only once vcc is at least 2.3 V and the LO is present; bias_o
 
 ## Benches
 
+Times are those at tt (the seeds at slow_hot) in the whole run on commit 1fc8f2b, where eight runs shared the 8 cores.
+
+
 | Bench | Kind | Figures | Time at tt |
 |---|---|---|---|
-| chain | deck, `rodoc.post chain` | cg_db, ivcc_ma, vce_min_v, lo_if_isolation_db | TIME_CHAIN |
-| calibrated | command, `rodoc.lopath calibrated` | two-pass search, one transient a quadrant, then the LO path and the chain at the codes found | TIME_CAL |
-| trimmed | command, `rodoc.lopath trimmed` | the search and the LO path only, 5 seeds at slow_hot | TIME_TRIMMED |
-| untrimmed | command, `rodoc.lopath untrimmed` | error_deg at mid-scale codes, third harmonics, I/Q error | TIME_UNTRIM |
-| trim_range | command, `rodoc.lopath trim_range` | range_deg, step_max_deg, all thirteen codes in one transient | TIME_TRIM |
-| stress | deck, `rodoc.post stress` | vce_max_v over every npn13G2, detector on and off | TIME_STRESS |
-| startup | deck | settled_ratio | TIME_START |
+| chain | deck, `rodoc.post chain` | cg_db, ivcc_ma, vce_min_v, lo_if_isolation_db | 12 min |
+| calibrated | command, `rodoc.lopath calibrated` | two-pass search, one transient a quadrant, then the LO path and the chain at the codes found | 35 min |
+| trimmed | command, `rodoc.lopath trimmed` | the search and the LO path only, 5 seeds at slow_hot | 23 min a seed |
+| untrimmed | command, `rodoc.lopath untrimmed` | error_deg at mid-scale codes, third harmonics, I/Q error, 20 seeds at slow_hot | 4 min a seed |
+| trim_range | command, `rodoc.lopath trim_range` | range_deg, step_max_deg, all thirteen codes in one transient | 11 min |
+| stress | deck, `rodoc.post stress` | vce_max_v over every npn13G2, detector on and off | 21 min |
+| startup | deck | settled_ratio | under 1 min |
 
 The command benches run ngspice on the sign-off tool's header and cells. The search runs the FSM's algorithm (`rodoc/search.py`) inside one transient for each quadrant, with sel fixed: the control script stops after each decision, averages the multiplier output over whole LO periods, compares it with the comparator threshold found by a DC sweep at the same corner and seed, and alters the code before it resumes. LO-path runs without RF use reltol 1e-3, which halves their time; the 81 GHz chain keeps 1e-4 and 0.25 ps steps, because 0.5 ps steps read the gain 0.4 dB low.
 
