@@ -86,3 +86,37 @@ read values of the previous selection. Each quadrant is now searched in a run
 of its own with sel fixed, with 1.5 ns to settle after the operating point and
 after the swap, and 0.25 ns after each code step (a code step moves the
 multiplier output within that time).
+
+Polyphase quadrature with the planned poles
+-------------------------------------------
+With poles at 16.5 and 24 GHz an ideal two-stage filter already gave 0.85
+degree of quadrature error at tt, because the differential input drives half
+of itself into the wrong rotation. The poles are at 17.8 and 22.2 GHz, with
+400 and 500 Ohm resistors (250 Ohm let the follower current swing add 0.25
+degree). The block testbench reads 0.35 degree over the band at tt.
+
+Balun starved at slow_hot
+-------------------------
+A PTAT resistor drop under the cascode bases starved the common-emitter side
+of the balun at slow_hot. The main bases now sit one diode drop below the
+cascode bases, which holds the main devices near 0.8 V Vce at every corner.
+
+Bias flag stopping the transient
+--------------------------------
+The first bias_ok detector was a saturating npn13G2, and it stopped the
+start-up transient. It is now an sg13_lv nMOS with a 3.4 uA pull-up, with an
+npn13G2 clamp that keeps its gate under 0.9 V.
+
+IF follower Vce with resistor loads
+-----------------------------------
+With rppd collector resistors the IF followers' Vce spread from 0.87 to 1.30 V
+over the corners and reached 1.5 V at -12 dBm RF. Their collectors now hang
+from diode-connected npn13G2, which keeps them near 0.85 V (0.69 to 1.03 V at
+-12 dBm). A purely PTAT base level also pushed the sinks past 1.32 V at 2.7 V,
+so the level is a diode plus 500 Ohm of rppd.
+
+LO transistors of Nx=1
+----------------------
+Nx=1 LO transistors gave a quarter of the 80 GHz current that Nx=4 gives: the
+class-C pulses peak at about 3.5 mA, past the high-injection knee of Nx=1, and
+its 28 Ohm emitter resistance degenerates them. The core uses Nx=4.
