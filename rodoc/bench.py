@@ -136,12 +136,21 @@ class Runner:
         return read_wrdata(self.folder / f"{name}.txt")
 
     def run_deck(self, name, text):
+        self.wait(self.start(name, text))
+
+    def start(self, name, text):
+        """Starts ngspice on a deck in the background; wait() checks it."""
         deck = self.folder / f"{name}.sp"
         deck.write_text(text)
-        log = self.folder / f"{name}.log"
-        with open(log, "w") as out:
-            status = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=out, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        if status.returncode != 0 or "simulation(s) aborted" in text or "Timestep too small" in text:
-            raise BenchError(f"ngspice failed on {deck}, see {log}")
+        log = open(self.folder / f"{name}.log", "w")
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
+        return name, process, log
+
+    def wait(self, started):
+        name, process, log = started
+        status = process.wait()
+        log.close()
+        text = (self.folder / f"{name}.log").read_text(errors="replace")
+        if status != 0 or "simulation(s) aborted" in text or "Timestep too small" in text:
+            raise BenchError(f"ngspice failed on {self.folder / (name + '.sp')}, see {self.folder / (name + '.log')}")
         self.runs += 1

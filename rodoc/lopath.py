@@ -84,15 +84,6 @@ def trim_range(runner):
     print(f"step_max_deg = {steps.max():.4f}")
 
 
-def window_average(waves, values, window):
-    t0, t1 = window
-    inside = (waves.time >= t0 - 1e-15) & (waves.time <= t1 + 1e-15)
-    if inside.sum() < 10:
-        raise BenchError(f"fewer than 10 samples in the window {t0:g} to {t1:g} s")
-    t = waves.time[inside]
-    return float(np.trapezoid(values[inside], t) / (t[-1] - t[0]))
-
-
 def comparator_threshold(runner):
     """Multiplier-output voltage at which cmp switches, from a DC sweep with the LO off.
 

@@ -10,7 +10,7 @@ import os
 import re
 
 from rodoc import search
-from rodoc.bench import LO_LINES, ROOT, BenchError, EDGE
+from rodoc.bench import ROOT, BenchError, EDGE
 
 MO = ("xr.xlo.xdet.mo_p", "xr.xlo.xdet.mo_n")
 SETTLE_FIRST = 1.5e-9
@@ -19,34 +19,23 @@ SETTLE_CODE = 0.25e-9
 # pairs run at 10 uA), so each quadrant is searched in a run of its own with sel fixed
 SETTLE_SWAP = 1.5e-9
 WINDOW = 0.1e-9
-FINAL_SETTLE = 0.25e-9
-FINAL_WINDOW = 0.15e-9
-FINAL_OFFSETS = (-1, 1, 0)
 PASS_DECISIONS = search.DECISIONS
 
 
 class Schedule:
-    """Times of every decision window of one quadrant's search, and of the final holds."""
+    """Times of every decision window of one quadrant's search."""
 
-    def __init__(self, finals=False):
+    def __init__(self):
         self.decisions = []
         time = SETTLE_FIRST - SETTLE_CODE
         for decision in range(2 * PASS_DECISIONS):
             time += SETTLE_SWAP if decision == PASS_DECISIONS else SETTLE_CODE
             self.decisions.append((time, time + WINDOW))
             time += WINDOW
-        self.finals = []
-        for _ in FINAL_OFFSETS if finals else ():
-            time += FINAL_SETTLE
-            self.finals.append((time, time + FINAL_WINDOW))
-            time += FINAL_WINDOW
         self.stop = time
 
     def pass_change(self):
         return self.decisions[PASS_DECISIONS - 1][1]
-
-    def detector_off(self):
-        return self.decisions[-1][1]
 
 
 def _pwl(points, vdd_logic):
@@ -143,9 +132,15 @@ def run(runner, threshold, sign, name="search"):
     vdd_logic = float(os.environ.get("SIGNOFF_VDD_LOGIC", "1.2"))
     schedule = Schedule()
     results, decisions = [], []
+    # the four runs are independent: they run side by side, one thread each
+    started = [
+        runner.start(f"{name}{q}", deck(runner, schedule, q, threshold, sign, vdd_logic, f"{name}{q}"))
+        for q in range(4)
+    ]
+    for run in started:
+        runner.wait(run)
     for quadrant in range(4):
         label = f"{name}{quadrant}"
-        runner.run_deck(label, deck(runner, schedule, quadrant, threshold, sign, vdd_logic, label))
         log = (runner.folder / f"{label}.log").read_text(errors="replace")
         found = RESULT.findall(log)
         steps = DECISION.findall(log)

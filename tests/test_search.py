@@ -70,3 +70,19 @@ def test_bad_answers_fail():
         lockstep_pass(lambda codes, swap: [2], 1, swap=0)
     with pytest.raises(ValueError):
         lockstep_pass(lambda codes, swap: [], 1, swap=0)
+
+
+def test_search_schedule_windows():
+    from rodoc import qsearch
+
+    schedule = qsearch.Schedule()
+    starts = [start for start, _ in schedule.decisions]
+    assert len(schedule.decisions) == 8
+    assert all(b > a for a, b in zip(starts, starts[1:]))
+    # whole LO periods at 20 GHz in every window
+    for start, end in schedule.decisions:
+        assert abs((end - start) * 20e9 - round((end - start) * 20e9)) < 1e-6
+    # the swap settles longer than a code step
+    gaps = [b - a for a, b in zip(starts, starts[1:])]
+    assert gaps[3] > gaps[2]
+    assert schedule.pass_change() < starts[4]

@@ -15,13 +15,13 @@ The circuits are hand-written SPICE subcircuits in `circuits/`, one leaf block a
 
 ## Results
 
-Figures from the transistor schematics at tt (2.5 V, 27 C) unless a corner is named, from the whole sign-off run (`.ci/run`) on commit 1fc8f2b. Since then the LO drivers tap the detector from the line follower and the search runs one quadrant a transient; the search figure below comes from that later circuit (a scratch run of quadrant 0 at tt). Every row and its state at every corner are written to `build/signoff/rodoc/spec/table.md` by a run; unmet rows are listed with their best figures in `signoff/pending`.
+Figures from the transistor schematics at tt (2.5 V, 27 C) unless a corner is named, from the whole sign-off run (`.ci/run`) on commit 1fc8f2b. Since then the LO drivers tap the detector from the line follower and the search runs one quadrant a transient; the searched codes below come from a second whole run on commit b780215, which had that change. Every row and its state at every corner are written to `build/signoff/rodoc/spec/table.md` by a run; unmet rows are listed with their best figures in `signoff/pending`.
 
 | Figure | Value | Limit | Bench |
 |---|---|---|---|
 | Conversion gain, mid-scale codes, -30 dBm | -3.6 dB (fast_cold +4.4, slow_cold -9.2, slow_hot -32.2) | at least -7 dB | chain |
 | Spacing error at mid-scale codes, worst adder | 1.79 deg (code 5: 0.82 deg) | printed | trim_range, code 6 |
-| Spacing error with the searched codes, worst adder | 2.61 deg in that run, whose detector did not follow the code; quadrant 0 now finds code 5 | at most 2 deg | calibrated |
+| Spacing error with the searched codes, worst adder | 2.61 deg in that run, whose detector did not follow the code. In the run on commit b780215 the search found codes 5 and 4 (tt), 5 (slow_hot, slow_cold) and 3 (fast_cold) for quadrants 0 and 1; on the trim_range data those codes give 0.31 to 0.82 deg | at most 2 deg | calibrated |
 | Before-trim spread, 20 seeds at slow_hot | -13.3 to +11.1 deg (mean +/- 3 sigma) | stretch, +/-5 deg | untrimmed |
 | LO-to-IF isolation, total 20 GHz power | 53.1 dB (47.2 to 62.6 over the corners) | at least 40 dB | calibrated |
 | Calibration range, worst adder and side | 5.74 deg (5.16 to 6.02 over the corners) | at least 5 deg | trim_range |
