@@ -129,7 +129,9 @@ DECISION = re.compile(r"decision (\d) quadrant (\d) code (\S+) swap (\d) mo (\S+
 
 def run(runner, threshold, sign, name="search"):
     """Searches the four quadrants, one run each; returns the Results and the decision lines."""
-    vdd_logic = float(os.environ.get("SIGNOFF_VDD_LOGIC", "1.2"))
+    if "SIGNOFF_VDD_LOGIC" not in os.environ:
+        raise BenchError("SIGNOFF_VDD_LOGIC is not set (run through signoff)")
+    vdd_logic = float(os.environ["SIGNOFF_VDD_LOGIC"])
     schedule = Schedule()
     results, decisions = [], []
     # the four runs are independent: they run side by side, one thread each
