@@ -21,7 +21,7 @@ Figures from the transistor schematics at tt (2.5 V, 27 C) unless a corner is na
 |---|---|---|---|
 | Conversion gain, mid-scale codes, -30 dBm | -3.6 dB (fast_cold +4.4, slow_cold -9.2, slow_hot -32.2) | at least -7 dB | chain |
 | Spacing error at mid-scale codes, worst adder | 1.79 deg (code 5: 0.82 deg) | printed | trim_range, code 6 |
-| Spacing error with the searched codes, worst adder | 2.61 deg in that run, whose detector did not follow the code. In the run on commit b780215 the search found codes 5 and 4 (tt), 5 (slow_hot, slow_cold) and 3 (fast_cold) for quadrants 0 and 1; on the trim_range data those codes give 0.31 to 0.82 deg | at most 2 deg | calibrated |
+| Spacing error with the searched codes, worst adder | 2.61 deg in that run, whose detector did not follow the code. In the run on commit b780215 the search found codes 5 and 4 (tt), 5 (slow_hot, slow_cold) and 3 (fast_cold) for quadrants 0 and 1; on the trim_range data those codes give 0.31 to 0.82 deg. A scratch run of the search and LO path at tt on the final commit found 5, 4, 4, 4 and measured 0.96 deg | at most 2 deg | calibrated |
 | Before-trim spread, 20 seeds at slow_hot | -13.3 to +11.1 deg (mean +/- 3 sigma) | stretch, +/-5 deg | untrimmed |
 | LO-to-IF isolation, total 20 GHz power | 53.1 dB (47.2 to 62.6 over the corners) | at least 40 dB | calibrated |
 | Calibration range, worst adder and side | 5.74 deg (5.16 to 6.02 over the corners) | at least 5 deg | trim_range |
