@@ -1,10 +1,13 @@
 # RODOC build and checks
 PYTHON ?= python3
 CONFIG := signoff/rodoc.toml
+QUADRANT := signoff/quadrant.toml
+CROSSINGS := fast_hot_low,typ_passives_wcs,typ_passives_bcs,slow_cold_passives_bcs
+CROSSING_BENCHES := startup balun ppf quadrant lo_driver core detector_settling
 
-.PHONY: all setup generated chain test pytest signoff tables clean
+.PHONY: all setup generated layout chain test pytest signoff tables crossings mismatch-study clean
 
-all: generated
+all: generated layout
 
 setup:
 	$(PYTHON) -m venv .venv
@@ -14,14 +17,22 @@ setup:
 generated:
 	$(PYTHON) -m rodoc.netlist
 
+# the quadrant's GDS, never committed
+layout:
+	$(PYTHON) layout/quadrant.py
+
 chain:
 	signoff sim $(CONFIG) chain --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# both configurations run even when the first fails
+signoff: layout
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run $(QUADRANT) || status=1; \
+	exit $$status
 
 test: pytest signoff
 
@@ -29,6 +40,16 @@ tables:
 	$(PYTHON) -m rodoc.sizing.npn13g2_ft
 	$(PYTHON) -m rodoc.sizing.nmos_gmid
 	$(PYTHON) -m rodoc.sizing.cml_delay
+
+# outside CI: each block's shortest bench at the crossings of the ranges
+crossings:
+	mkdir -p build
+	signoff sim benches/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+		--samples 0 -j 4 --out build/crossings | tee build/crossings.txt
+
+# outside CI: per-adder sigma with the mismatch draw on in one block at a time
+mismatch-study:
+	$(PYTHON) -m rodoc.mismatch_study
 
 clean:
 	rm -rf build

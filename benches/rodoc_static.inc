@@ -1,4 +1,4 @@
-* RODOC static control pins: codes code0..code3, sel, swap and det_en from .param
+* RODOC static control pins: codes code0..code3, sel and swap from .param
 
 * thermometer codes: code k sets bits 0 to k-1
 vcal0_0 cal0_0 0 {code0 > 0 ? vdd_logic : 0}
@@ -54,4 +54,3 @@ vcal3_11 cal3_11 0 {code3 > 11 ? vdd_logic : 0}
 vsel0 sel0 0 {(sel == 1 || sel == 3) ? vdd_logic : 0}
 vsel1 sel1 0 {sel >= 2 ? vdd_logic : 0}
 vswap swap 0 {swap * vdd_logic}
-vdet det_en 0 {det_en * vdd_logic}

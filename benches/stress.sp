@@ -5,11 +5,16 @@
 .include benches/rodoc_static.inc
 .include circuits/lo_path.sp
 .include circuits/rodoc.sp
+vdet det_en 0 {det_en * vdd_logic}
 
 .include benches/npn_nodes.inc
 
-* 1.5 ns to settle, then 1 ns: one whole IF period of swing
-.tran 0.25p 2.5n 1.49n 0.25p
+* Vce peaks need no 0.1 dB accuracy at 81 GHz, so trapezoidal 0.5 ps steps serve
+.option method=trap reltol=1e-3
+
+* 1.2 ns to settle, then 1 ns: one whole IF period of swing. Each state starts from
+* its own operating point, because an idle detector's nodes drift for nanoseconds.
+.tran 0.5p 2.2n 1.19n 0.5p
 
 .control
 run

@@ -9,6 +9,20 @@ xn y a gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 cw_y y gnd 1f
 .ends detector_inv
 
+* switch gate drivers, each on eight 24 um gates, about 0.5 pF
+.subckt detector_inv16 vdd_logic gnd a y
+xp y a vdd_logic vdd_logic sg13_lv_pmos w=16u l=0.13u as=4.64p ad=4.64p ps=32.58u pd=32.58u
+xn y a gnd gnd sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+cw_y y gnd 10f
+.ends detector_inv16
+
+* predriver, on one driver and one predriver
+.subckt detector_inv4 vdd_logic gnd a y
+xp y a vdd_logic vdd_logic sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xn y a gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+cw_y y gnd 2f
+.ends detector_inv4
+
 .subckt detector_nor2 vdd_logic gnd a b y
 xpa m a vdd_logic vdd_logic sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xpb y b m vdd_logic sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -17,156 +31,139 @@ xnb y b gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58
 cw_y y gnd 1f
 .ends detector_nor2
 
-.subckt detector_nand2 vdd_logic gnd a b y
-xpa y a vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xpb y b vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xna y a m gnd sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xnb m b gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-cw_y y gnd 1f
-.ends detector_nand2
+* Chopped Gilbert cell, always on: quad on q against the level qr, and a straight
+* and a crossed lower pair on l against lr. sw_b steers the tail into the straight
+* pair and sw into the crossed one, which inverts the product while the quad and
+* its loads stay as they are. With the straight pair, op takes the current while
+* both lines are on the same side of their levels.
+.subckt detector_cell vdd_logic gnd nb sw sw_b q qr l lr op on
+xq1 op q ep gnd npn13G2 Nx=1
+xq2 on qr ep gnd npn13G2 Nx=1
+xq3 on q em gnd npn13G2 Nx=1
+xq4 op qr em gnd npn13G2 Nx=1
+* straight lower pair in two halves a side
+xq5a ep l ts gnd npn13G2 Nx=1
+xq5b ep l ts gnd npn13G2 Nx=1
+xq6a em lr ts gnd npn13G2 Nx=1
+xq6b em lr ts gnd npn13G2 Nx=1
+* crossed lower pair in two halves a side
+xq7a ep lr tx gnd npn13G2 Nx=1
+xq7b ep lr tx gnd npn13G2 Nx=1
+xq8a em l tx gnd npn13G2 Nx=1
+xq8b em l tx gnd npn13G2 Nx=1
+* 0.3 mA, 6 x the reference; 48 um x 1 um, because a tail difference between
+* the two cells of a quadrant moves their balance
+xmt t nb gnd gnd sg13_lv_nmos w=48u l=1u ng=24 as=11.7p ad=11.5p ps=15.7u pd=11.5u
+* Tail steering. The tail mirror sits at the knee of its curve at slow_cold, and
+* 24 um keeps the drop to 23 mV there with the gate at 1.08 V (10 um cost the
+* tail 1.6 % of its current).
+xms ts sw_b t gnd sg13_lv_nmos w=24u l=0.13u as=6.96p ad=6.96p ps=48.58u pd=48.58u
+xmx tx sw t gnd sg13_lv_nmos w=24u l=0.13u as=6.96p ad=6.96p ps=48.58u pd=48.58u
+* 10 uA keeps the idle lower pair biased. Left to float, its emitters would
+* peak-detect the line to about 1.4 V at fast_cold, past the idle switch's 1.32 V.
+* The bleed adds equally to both sides of the product and leaves the slope alone.
+xmbs bs nb gnd gnd sg13_lv_nmos w=1.6u l=1u as=0.464p ad=0.464p ps=3.78u pd=3.78u
+xmbx bx nb gnd gnd sg13_lv_nmos w=1.6u l=1u as=0.464p ad=0.464p ps=3.78u pd=3.78u
+* A switch gate that rises kicks its tail up to 1.36 V at 2.7 V before the
+* channel forms. Cascodes with their gates on vdd_logic keep the bleeds below it.
+xkbs ts vdd_logic bs gnd sg13_lv_nmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u
+xkbx tx vdd_logic bx gnd sg13_lv_nmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u
+cw_bs bs gnd 1f
+cw_bx bx gnd 1f
+cw_ep ep gnd 3f
+cw_em em gnd 3f
+cw_t t gnd 2f
+cw_ts ts gnd 3f
+cw_tx tx gnd 3f
+.ends detector_cell
 
-* y = not (a1 and a2 or b1 and b2)
-.subckt detector_aoi22 vdd_logic gnd a1 a2 b1 b2 y
-xpa1 m a1 vdd_logic vdd_logic sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xpa2 m a2 vdd_logic vdd_logic sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xpb1 y b1 m vdd_logic sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xpb2 y b2 m vdd_logic sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xna1 y a1 ma gnd sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xna2 ma a2 gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xnb1 y b1 mb gnd sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xnb2 mb b2 gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-cw_y y gnd 1f
-.ends detector_aoi22
+* product mux: one pair of a quadrant, 2 + 2 devices
+.subckt detector_pair gnd ip in cp cn e
+xqpa cp ip e gnd npn13G2 Nx=1
+xqpb cp ip e gnd npn13G2 Nx=1
+xqna cn in e gnd npn13G2 Nx=1
+xqnb cn in e gnd npn13G2 Nx=1
+cw_e e gnd 2f
+.ends detector_pair
 
-* one selector input: pair against the reference level, switched tail
-.subckt detector_leg gnd nb ca cb in ref en
-xqi ca in e gnd npn13G2 Nx=1
-xqr cb ref e gnd npn13G2 Nx=1
-* The switch sits on top, so the emitter node carries 10 fF of switch instead of
-* 40 fF of source: the reference side follows a single-ended drive within a few degrees.
-xmw e en t gnd sg13_lv_nmos w=20u l=0.13u ng=4 as=4.8p ad=3.8p ps=31.9u pd=21.5u
-* 1 mA (20 x the reference) for 0.2 V on 200 Ohm; 12.5 uA/um keeps it in saturation at 0.35 V
-xms t nb gnd gnd sg13_lv_nmos w=80u l=1u ng=20 as=16p ad=15.2p ps=96u pd=87.6u
-* 10 uA keeps an idle pair biased
-xmb e nb gnd gnd sg13_lv_nmos w=0.8u l=1u as=0.232p ad=0.232p ps=2.18u pd=2.18u
-* holds the switch gate against the 40 GHz emitter ripple, which would lift it past vdd_logic
-xcen en gnd cap_cmim w=9u l=9u
-cw_e e gnd 5f
-cw_t t gnd 3f
-.ends detector_leg
-
-* 4:1 selector with a common cascode and loads
-.subckt detector_mux vcc gnd nb ref cas in0 in1 in2 in3 en0 en1 en2 en3 outp outn
-* cascode: each leg keeps 0.8 V Vce, and the tap sees no Miller load
-xqca outn cas ka gnd npn13G2 Nx=1
-xqcb outp cas kb gnd npn13G2 Nx=1
-* 200 Ohm: 0.2 V per side at 1 mA
-xrla vcc outn gnd rppd w=4u l=2.81u
-xrlb vcc outp gnd rppd w=4u l=2.81u
-xl0 gnd nb ka kb in0 ref en0 detector_leg
-xl1 gnd nb ka kb in1 ref en1 detector_leg
-xl2 gnd nb ka kb in2 ref en2 detector_leg
-xl3 gnd nb ka kb in3 ref en3 detector_leg
-cw_ka ka gnd 6f
-cw_kb kb gnd 6f
-cw_outp outp gnd 4f
-cw_outn outn gnd 4f
-.ends detector_mux
-
-* level shift from a selector to a lower pair
-.subckt detector_shift vcc gnd nb inp inn outp outn
-* 0.2 mA slews 12 fF at the 20 GHz edge rate
-xqp vcc inp outp gnd npn13G2 Nx=1
-xqn vcc inn outn gnd npn13G2 Nx=1
-* 0.72 V drop keeps the sinks under 1.3 V at 2.7 V
-xrp outp sp gnd rppd w=1u l=13.66u
-xrn outn sn gnd rppd w=1u l=13.66u
-xmp sp nb gnd gnd sg13_lv_nmos w=16u l=1u ng=4 as=3.84p ad=3.04p ps=25.9u pd=17.5u
-xmn sn nb gnd gnd sg13_lv_nmos w=16u l=1u ng=4 as=3.84p ad=3.04p ps=25.9u pd=17.5u
-cw_outp outp gnd 3f
-cw_outn outn gnd 3f
-.ends detector_shift
-
-* Gilbert cell: quad on (qp, qn), lower pair on (lp, ln), op - on ~ -q*l
-.subckt detector_gilbert gnd nb en qp qn lp ln op on
-* The lower port lags by about 30 degrees at 20 GHz (shift follower and the path
-* through the quad emitters). 450 Ohm against the quad input delays the quad by as
-* much, so both cells work near 45 degrees, where the product is steep.
-xrqp qp bp gnd rppd w=1u l=1.47u
-xrqn qn bn gnd rppd w=1u l=1.47u
-xq1 op bp ep gnd npn13G2 Nx=1
-xq2 on bn ep gnd npn13G2 Nx=1
-xq3 on bp em gnd npn13G2 Nx=1
-xq4 op bn em gnd npn13G2 Nx=1
-cw_bp bp gnd 2f
-cw_bn bn gnd 2f
-xq5 ep lp t gnd npn13G2 Nx=1
-xq6 em ln t gnd npn13G2 Nx=1
-* 0.5 mA: 2 mV/deg on 200 Ohm
-xmw t en s gnd sg13_lv_nmos w=10u l=0.13u ng=2 as=2.9p ad=1.9p ps=21.2u pd=10.8u
-xms s nb gnd gnd sg13_lv_nmos w=40u l=1u ng=10 as=8.4p ad=7.6p ps=52.2u pd=43.8u
-* 5 uA keeps the cell biased when det_en is low
-xmb t nb gnd gnd sg13_lv_nmos w=0.4u l=1u as=0.116p ad=0.116p ps=1.38u pd=1.38u
-xcen en gnd cap_cmim w=9u l=9u
-cw_ep ep gnd 4f
-cw_em em gnd 4f
-cw_t t gnd 4f
-.ends detector_gilbert
-
-* mirror reference: 50 uA at about 0.5 V
-xmref ib ib gnd gnd sg13_lv_nmos w=4u l=1u ng=2 as=1.16p ad=0.76p ps=9.16u pd=4.76u
+* mirror reference: 50 uA at 6.25 uA/um
+xmref ib ib gnd gnd sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.92p ps=6.12u pd=1.92u
 xcib ib gnd cap_cmim w=14u l=14u
 cw_ib ib gnd 5f
 
-* cascode bases, fed through 350 Ohm
-* No base is tied straight to vcc: a junction at full supply at the first
-* iteration of the operating point makes the self-heating model return NaN.
-xrcas vcc cas gnd rppd w=2u l=2.4u
-xccas cas vcc cap_cmim w=14u l=14u
-cw_cas cas gnd 3f
+* gated copy for everything past the cells
+xmen ib det_en nbs gnd sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xmdis nbs den_b gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+cw_nbs nbs gnd 3f
 
-* input level vcc - Vbe - 0.15 V: nearly flat in temperature, so the selector
-* tails keep 0.35 V at slow_hot and the idle emitters stay under 1.1 V at fast_cold
-xrlva vcc la gnd rppd w=1u l=0.9u
-xqlvl la la ld gnd npn13G2 Nx=1
-xrlvl ld lvl gnd rppd w=1u l=4.63u
-* 0.6 V drop keeps the sink under 1.3 V at 2.7 V
-xrlvs lvl lvs gnd rppd w=1u l=22.94u
-xmlvl lvs ib gnd gnd sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=1.52p ps=17.2u pd=8.76u
-xclvl lvl vcc cap_cmim w=26u l=26u
-cw_lvl lvl gnd 5f
+* cell levels
+* qlvl sits a PTAT 0.35 V below vcc, llvl a further 0.9 Vbe. That leaves both pairs
+* of a cell about 0.1 V of forward Vbc at DC and the cell tails about 0.4 V at
+* slow_cold.
+xrd vcc qlvl gnd rppd w=1u l=26.9u
+xqd qlvl qlvl lvx gnd npn13G2 Nx=1
+xra qlvl llvl gnd rppd w=0.5u l=66.1u
+xrb llvl lvx gnd rppd w=0.5u l=7.15u
+* 10 kOhm keeps the sink under 1.3 V at 2.7 V
+xrs lvx lvs gnd rppd w=0.5u l=19.2u
+xmlv lvs ib gnd gnd sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.92p ps=6.12u pd=1.92u
+xcq qlvl vcc cap_cmim w=26u l=26u
+xcl llvl vcc cap_cmim w=26u l=26u
+cw_qlvl qlvl gnd 5f
+cw_llvl llvl gnd 5f
+cw_lvx lvx gnd 2f
+cw_lvs lvs gnd 2f
 
-* reference bases: 1.33 kOhm carries the base current of the three active pairs,
-* so it matches the 4 kOhm drop at the selected input
-xrref lvl ref gnd rppd w=1u l=4.88u
-xcref ref vcc cap_cmim w=26u l=26u
-cw_ref ref gnd 5f
-
-* tap couplers: 60 fF against about 20 fF of base, 4 kOhm bias
-xcz0 z0 bz0 cap_cmim w=6.3u l=6.3u
-xcz1 z1 bz1 cap_cmim w=6.3u l=6.3u
-xcz2 z2 bz2 cap_cmim w=6.3u l=6.3u
-xcz3 z3 bz3 cap_cmim w=6.3u l=6.3u
-xcf0 f0 bf0 cap_cmim w=6.3u l=6.3u
-xcf1 f1 bf1 cap_cmim w=6.3u l=6.3u
-xcf2 f2 bf2 cap_cmim w=6.3u l=6.3u
-xcf3 f3 bf3 cap_cmim w=6.3u l=6.3u
-cw_bz0 bz0 gnd 7f
-cw_bz1 bz1 gnd 7f
-cw_bz2 bz2 gnd 7f
-cw_bz3 bz3 gnd 7f
-cw_bf0 bf0 gnd 7f
-cw_bf1 bf1 gnd 7f
-cw_bf2 bf2 gnd 7f
-cw_bf3 bf3 gnd 7f
-xrz0 lvl bz0 gnd rppd w=1u l=15.21u
-xrz1 lvl bz1 gnd rppd w=1u l=15.21u
-xrz2 lvl bz2 gnd rppd w=1u l=15.21u
-xrz3 lvl bz3 gnd rppd w=1u l=15.21u
-xrf0 lvl bf0 gnd rppd w=1u l=15.21u
-xrf1 lvl bf1 gnd rppd w=1u l=15.21u
-xrf2 lvl bf2 gnd rppd w=1u l=15.21u
-xrf3 lvl bf3 gnd rppd w=1u l=15.21u
+* Tap couplers: 60 fF against about 17 fF of port, so a line carries two ports
+* of about 13 fF. Every line drives one quad port and one lower port.
+xcqa0 z0 qa0 cap_cmim w=6.3u l=6.3u
+xcqa1 z1 qa1 cap_cmim w=6.3u l=6.3u
+xcqa2 z2 qa2 cap_cmim w=6.3u l=6.3u
+xcqa3 z3 qa3 cap_cmim w=6.3u l=6.3u
+xcla0 f0 la0 cap_cmim w=6.3u l=6.3u
+xcla1 f1 la1 cap_cmim w=6.3u l=6.3u
+xcla2 f2 la2 cap_cmim w=6.3u l=6.3u
+xcla3 f3 la3 cap_cmim w=6.3u l=6.3u
+xcqb0 f0 qb0 cap_cmim w=6.3u l=6.3u
+xcqb1 f1 qb1 cap_cmim w=6.3u l=6.3u
+xcqb2 f2 qb2 cap_cmim w=6.3u l=6.3u
+xcqb3 f3 qb3 cap_cmim w=6.3u l=6.3u
+xclb0 z1 lb0 cap_cmim w=6.3u l=6.3u
+xclb1 z2 lb1 cap_cmim w=6.3u l=6.3u
+xclb2 z3 lb2 cap_cmim w=6.3u l=6.3u
+xclb3 z0 lb3 cap_cmim w=6.3u l=6.3u
+xrqa0 qlvl qa0 gnd rppd w=0.5u l=15.3u
+xrqa1 qlvl qa1 gnd rppd w=0.5u l=15.3u
+xrqa2 qlvl qa2 gnd rppd w=0.5u l=15.3u
+xrqa3 qlvl qa3 gnd rppd w=0.5u l=15.3u
+xrqb0 qlvl qb0 gnd rppd w=0.5u l=15.3u
+xrqb1 qlvl qb1 gnd rppd w=0.5u l=15.3u
+xrqb2 qlvl qb2 gnd rppd w=0.5u l=15.3u
+xrqb3 qlvl qb3 gnd rppd w=0.5u l=15.3u
+xrla0 llvl la0 gnd rppd w=0.5u l=15.3u
+xrla1 llvl la1 gnd rppd w=0.5u l=15.3u
+xrla2 llvl la2 gnd rppd w=0.5u l=15.3u
+xrla3 llvl la3 gnd rppd w=0.5u l=15.3u
+xrlb0 llvl lb0 gnd rppd w=0.5u l=15.3u
+xrlb1 llvl lb1 gnd rppd w=0.5u l=15.3u
+xrlb2 llvl lb2 gnd rppd w=0.5u l=15.3u
+xrlb3 llvl lb3 gnd rppd w=0.5u l=15.3u
+cw_qa0 qa0 gnd 3f
+cw_qa1 qa1 gnd 3f
+cw_qa2 qa2 gnd 3f
+cw_qa3 qa3 gnd 3f
+cw_la0 la0 gnd 3f
+cw_la1 la1 gnd 3f
+cw_la2 la2 gnd 3f
+cw_la3 la3 gnd 3f
+cw_qb0 qb0 gnd 3f
+cw_qb1 qb1 gnd 3f
+cw_qb2 qb2 gnd 3f
+cw_qb3 qb3 gnd 3f
+cw_lb0 lb0 gnd 3f
+cw_lb1 lb1 gnd 3f
+cw_lb2 lb2 gnd 3f
+cw_lb3 lb3 gnd 3f
 cw_z0 z0 gnd 3f
 cw_z1 z1 gnd 3f
 cw_z2 z2 gnd 3f
@@ -176,139 +173,183 @@ cw_f1 f1 gnd 3f
 cw_f2 f2 gnd 3f
 cw_f3 f3 gnd 3f
 
-* input buffers
-xbs0 vdd_logic gnd sel0 sel0b detector_inv
-xbs0b vdd_logic gnd sel0b s0 detector_inv
-xbs1 vdd_logic gnd sel1 sel1b detector_inv
-xbs1b vdd_logic gnd sel1b s1 detector_inv
-xbsw vdd_logic gnd swap swapb detector_inv
-xbswb vdd_logic gnd swapb sw detector_inv
-xbde vdd_logic gnd det_en det_enb detector_inv
-xbdeb vdd_logic gnd det_enb den detector_inv
+* Quadrant k: A multiplies z_k on its quad by f_k on its lower pair, B multiplies
+* f_k by z_k+1, so the 45-degree line sits on opposite ports and a port delay common
+* to both cells cancels. The later line of each cell goes to the lower pair, whose
+* path through the quad emitters is the slower one: the cells then work further
+* from the fold of the product, where its slope is twice that of the other order.
+* B's outputs are crossed. All eight cells stay on whatever sel, swap and det_en
+* do, and each keeps one lower pair on and one at its bleed, which keeps the line
+* loads fixed. swap high moves every cell to its crossed lower pair and inverts
+* p_k - n_k, and nothing else in the detector sees swap.
+xa0 vdd_logic gnd ib swd swb qa0 qlvl la0 llvl p0 n0 detector_cell
+xb0 vdd_logic gnd ib swd swb qb0 qlvl lb0 llvl n0 p0 detector_cell
+xa1 vdd_logic gnd ib swd swb qa1 qlvl la1 llvl p1 n1 detector_cell
+xb1 vdd_logic gnd ib swd swb qb1 qlvl lb1 llvl n1 p1 detector_cell
+xa2 vdd_logic gnd ib swd swb qa2 qlvl la2 llvl p2 n2 detector_cell
+xb2 vdd_logic gnd ib swd swb qb2 qlvl lb2 llvl n2 p2 detector_cell
+xa3 vdd_logic gnd ib swd swb qa3 qlvl la3 llvl p3 n3 detector_cell
+xb3 vdd_logic gnd ib swd swb qb3 qlvl lb3 llvl n3 p3 detector_cell
 
-* quadrant decode: d_k high when sel = k
-xd0 vdd_logic gnd s1 s0 d0 detector_nor2
-xd1 vdd_logic gnd s1 sel0b d1 detector_nor2
-xd2 vdd_logic gnd sel1b s0 d2 detector_nor2
-xd3 vdd_logic gnd sel1b sel0b d3 detector_nor2
+* product loads: 1.67 kOhm, 0.5 V at the 0.3 mA each node carries at balance
+xrp0 vcc p0 gnd rppd w=4u l=25.7u
+xrn0 vcc n0 gnd rppd w=4u l=25.7u
+xrp1 vcc p1 gnd rppd w=4u l=25.7u
+xrn1 vcc n1 gnd rppd w=4u l=25.7u
+xrp2 vcc p2 gnd rppd w=4u l=25.7u
+xrn2 vcc n2 gnd rppd w=4u l=25.7u
+xrp3 vcc p3 gnd rppd w=4u l=25.7u
+xrn3 vcc n3 gnd rppd w=4u l=25.7u
+cw_p0 p0 gnd 5f
+cw_n0 n0 gnd 5f
+cw_p1 p1 gnd 5f
+cw_n1 n1 gnd 5f
+cw_p2 p2 gnd 5f
+cw_n2 n2 gnd 5f
+cw_p3 p3 gnd 5f
+cw_n3 n3 gnd 5f
 
-* neighbour enables: N0 takes z_sel and N1 z_(sel+1), exchanged by swap
-xa00 vdd_logic gnd swapb d0 sw d3 e00b detector_aoi22
-xa01 vdd_logic gnd swapb d1 sw d0 e01b detector_aoi22
-xa02 vdd_logic gnd swapb d2 sw d1 e02b detector_aoi22
-xa03 vdd_logic gnd swapb d3 sw d2 e03b detector_aoi22
-xa10 vdd_logic gnd sw d0 swapb d3 e10b detector_aoi22
-xa11 vdd_logic gnd sw d1 swapb d0 e11b detector_aoi22
-xa12 vdd_logic gnd sw d2 swapb d1 e12b detector_aoi22
-xa13 vdd_logic gnd sw d3 swapb d2 e13b detector_aoi22
-xi00 vdd_logic gnd e00b e00 detector_inv
-xi01 vdd_logic gnd e01b e01 detector_inv
-xi02 vdd_logic gnd e02b e02 detector_inv
-xi03 vdd_logic gnd e03b e03 detector_inv
-xi10 vdd_logic gnd e10b e10 detector_inv
-xi11 vdd_logic gnd e11b e11 detector_inv
-xi12 vdd_logic gnd e12b e12 detector_inv
-xi13 vdd_logic gnd e13b e13 detector_inv
+* 60 fF on each product and 2 kOhm into the mux bases. The product's 40 GHz ripple
+* acts back on the two cells unequally and moves the balance (0.6 degree at fast_cold
+* with 20 fF, 0.25 with 60 fF), and the mux pairs would rectify what is left.
+* 60 fF still lets a new code settle in about 0.5 ns.
+xcp0 p0 gnd cap_cmim w=6.3u l=6.3u
+xcp1 p1 gnd cap_cmim w=6.3u l=6.3u
+xcp2 p2 gnd cap_cmim w=6.3u l=6.3u
+xcp3 p3 gnd cap_cmim w=6.3u l=6.3u
+xcn0 n0 gnd cap_cmim w=6.3u l=6.3u
+xcn1 n1 gnd cap_cmim w=6.3u l=6.3u
+xcn2 n2 gnd cap_cmim w=6.3u l=6.3u
+xcn3 n3 gnd cap_cmim w=6.3u l=6.3u
+xrmp0 p0 mp0 gnd rppd w=0.5u l=3.77u
+xrmp1 p1 mp1 gnd rppd w=0.5u l=3.77u
+xrmp2 p2 mp2 gnd rppd w=0.5u l=3.77u
+xrmp3 p3 mp3 gnd rppd w=0.5u l=3.77u
+xrmn0 n0 mn0 gnd rppd w=0.5u l=3.77u
+xrmn1 n1 mn1 gnd rppd w=0.5u l=3.77u
+xrmn2 n2 mn2 gnd rppd w=0.5u l=3.77u
+xrmn3 n3 mn3 gnd rppd w=0.5u l=3.77u
+cw_mp0 mp0 gnd 2f
+cw_mp1 mp1 gnd 2f
+cw_mp2 mp2 gnd 2f
+cw_mp3 mp3 gnd 2f
+cw_mn0 mn0 gnd 2f
+cw_mn1 mn1 gnd 2f
+cw_mn2 mn2 gnd 2f
+cw_mn3 mn3 gnd 2f
 
-* selectors; the dummy gives each 45-degree tap the second input the 0-degree taps have
-xs45 vcc gnd ib ref cas bf0 bf1 bf2 bf3 d0 d1 d2 d3 s45p s45n detector_mux
-xsn0 vcc gnd ib ref cas bz0 bz1 bz2 bz3 e00 e01 e02 e03 n0p n0n detector_mux
-xsn1 vcc gnd ib ref cas bz0 bz1 bz2 bz3 e10 e11 e12 e13 n1p n1n detector_mux
-xsdf vcc gnd ib ref cas bf0 bf1 bf2 bf3 gnd gnd gnd gnd dfp dfn detector_mux
+* control buffers
+xis0 vdd_logic gnd sel0 sel0_b detector_inv
+xis1 vdd_logic gnd sel1 sel1_b detector_inv
+xide vdd_logic gnd det_en den_b detector_inv
+* Both switch gates are one driver after a predriver, so they cross within one
+* small-inverter delay of each other. In the gap the tail mirror pulls its drain
+* down: two large drivers in series left both switches off for about 0.1 ns and
+* the tail node fell to 0.1 V.
+xisa vdd_logic gnd swap swa detector_inv4
+xisc vdd_logic gnd swa swc detector_inv4
+xisd vdd_logic gnd swa swd detector_inv16
+xisw vdd_logic gnd swc swb detector_inv16
+cw_swa swa gnd 3f
+cw_swc swc gnd 2f
+cw_swb swb gnd 20f
+cw_swd swd gnd 20f
 
-* lower-pair drive, one shift per selector so that all three see the same load
-xh45 vcc gnd ib s45p s45n h45p h45n detector_shift
-xhn0 vcc gnd ib n0p n0n hn0p hn0n detector_shift
-xhn1 vcc gnd ib n1p n1n hn1p hn1n detector_shift
+* Product mux: one pair on each quadrant's products, steered on by sel1 and sel0.
+* mo_p - mo_n follows p - n of the watched quadrant in one sense.
+xs0 gnd mp0 mn0 mo_n mo_p es0 detector_pair
+xs1 gnd mp1 mn1 mo_n mo_p es1 detector_pair
+xs2 gnd mp2 mn2 mo_n mo_p es2 detector_pair
+xs3 gnd mp3 mn3 mo_n mo_p es3 detector_pair
 
-* multipliers: the 45-degree line on the quad of M_A and on the lower pair of M_B,
-* so a delay difference between the two ports of a cell cancels
-xma gnd ib den s45p s45n hn0p hn0n mo_p mo_n detector_gilbert
-xmb gnd ib den n1p n1n h45p h45n mo_n mo_p detector_gilbert
-* dummy: N0 on a quad and N1 on a lower pair, as S45 has
-xmd gnd ib den n0p n0n hn1p hn1n dmp dmn detector_gilbert
-* 400 Ohm puts the dummy collectors at the level of mo_p and mo_n
-xrdp vcc dmp gnd rppd w=4u l=5.89u
-xrdn vcc dmn gnd rppd w=4u l=5.89u
-cw_dmp dmp gnd 4f
-cw_dmn dmn gnd 4f
+* An idle pair's emitter floats up to 1.6 V at fast_cold. A cascode with its gate on
+* vdd_logic keeps every steering switch under 0.9 V.
+xkcs0 es0 vdd_logic cs0 gnd sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xkcs1 es1 vdd_logic cs1 gnd sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xkcs2 es2 vdd_logic cs2 gnd sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xkcs3 es3 vdd_logic cs3 gnd sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
-* product loads: 200 Ohm at 0.5 mA each
-xrmp vcc mo_p gnd rppd w=4u l=2.81u
-xrmn vcc mo_n gnd rppd w=4u l=2.81u
-* 220 fF takes the 40 GHz ripple off the quad collectors. The two cells switch
-* 45 degrees apart, so a ripple they share would act on them unequally.
-xcmp mo_p gnd cap_cmim w=12u l=12u
-xcmn mo_n gnd cap_cmim w=12u l=12u
+* About 0.4 uA keeps an idle pair biased. An idle pair still passes its own
+* quadrant's product to mo, so the bleed is 0.8 % of the watched pair's current.
+xmbs0 cs0 ib gnd gnd sg13_lv_nmos w=0.15u l=4u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+xmbs1 cs1 ib gnd gnd sg13_lv_nmos w=0.15u l=4u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+xmbs2 cs2 ib gnd gnd sg13_lv_nmos w=0.15u l=4u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+xmbs3 cs3 ib gnd gnd sg13_lv_nmos w=0.15u l=4u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+
+* steering tree: sel0, then sel1
+xts0 cs0 sel0_b ts01 gnd sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xts1 cs1 sel0 ts01 gnd sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xts2 cs2 sel0_b ts23 gnd sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xts3 cs3 sel0 ts23 gnd sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xts01 ts01 sel1_b root gnd sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xts23 ts23 sel1 root gnd sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* 50 uA into 1.8 kOhm, a gain of about 1 with 8 collectors on mo
+xmroot root nbs gnd gnd sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.92p ps=6.12u pd=1.92u
+cw_cs0 cs0 gnd 1f
+cw_cs1 cs1 gnd 1f
+cw_cs2 cs2 gnd 1f
+cw_cs3 cs3 gnd 1f
+cw_ts01 ts01 gnd 1f
+cw_ts23 ts23 gnd 1f
+cw_root root gnd 2f
+
+* product of the watched quadrant
+xrmp vcc mo_p gnd rppd w=1u l=6.76u
+xrmn vcc mo_n gnd rppd w=1u l=6.76u
 cw_mo_p mo_p gnd 6f
 cw_mo_n mo_n gnd 6f
-cw_h45p h45p gnd 2f
-cw_h45n h45n gnd 2f
-cw_hn0p hn0p gnd 2f
-cw_hn0n hn0n gnd 2f
-cw_hn1p hn1p gnd 2f
-cw_hn1n hn1n gnd 2f
 
-* low-pass: 2.5 kOhm with 1 pF, then 10 kOhm with 0.25 pF, poles near 40 and 100 MHz
-xrf1p mo_p lx_p gnd rppd w=1u l=9.4u
-xrf1n mo_n lx_n gnd rppd w=1u l=9.4u
-xcf1p lx_p gnd cap_cmim w=26u l=26u
-xcf1n lx_n gnd cap_cmim w=26u l=26u
-xrf2p lx_p lp_p gnd rppd w=0.5u l=19.19u
-xrf2n lx_n lp_n gnd rppd w=0.5u l=19.19u
-xcf2p lp_p gnd cap_cmim w=13u l=13u
-xcf2n lp_n gnd cap_cmim w=13u l=13u
-cw_lx_p lx_p gnd 3f
-cw_lx_n lx_n gnd 3f
+* low-pass: 10 kOhm with 0.5 pF, pole near 30 MHz
+xrfp mo_p lp_p gnd rppd w=0.5u l=19.2u
+xrfn mo_n lp_n gnd rppd w=0.5u l=19.2u
+xcfp lp_p gnd cap_cmim w=18.2u l=18.2u
+xcfn lp_n gnd cap_cmim w=18.2u l=18.2u
 cw_lp_p lp_p gnd 3f
 cw_lp_n lp_n gnd 3f
 
-* comparator input followers, always on
-xqcfp vcc lp_p cf_p gnd npn13G2 Nx=1
-xqcfn vcc lp_n cf_n gnd npn13G2 Nx=1
-* 0.85 V drop keeps the 20 uA sinks under 1.3 V at 2.7 V with det_en low
-xrcfp cf_p cs_p gnd rppd w=0.5u l=82.44u
-xrcfn cf_n cs_n gnd rppd w=0.5u l=82.44u
-xmcfp cs_p ib gnd gnd sg13_lv_nmos w=1.6u l=1u as=0.464p ad=0.464p ps=3.78u pd=3.78u
-xmcfn cs_n ib gnd gnd sg13_lv_nmos w=1.6u l=1u as=0.464p ad=0.464p ps=3.78u pd=3.78u
+* comparator followers, 2 + 2 devices
+xqfp1 vcc lp_p cf_p gnd npn13G2 Nx=1
+xqfp2 vcc lp_p cf_p gnd npn13G2 Nx=1
+xqfn1 vcc lp_n cf_n gnd npn13G2 Nx=1
+xqfn2 vcc lp_n cf_n gnd npn13G2 Nx=1
+* 0.65 V drop keeps the 25 uA sinks under 1.2 V at 2.7 V
+xrcfp cf_p fs_p gnd rppd w=0.5u l=50u
+xrcfn cf_n fs_n gnd rppd w=0.5u l=50u
+xmfp fs_p nbs gnd gnd sg13_lv_nmos w=4u l=1u ng=2 as=1.16p ad=0.96p ps=5.16u pd=0.96u
+xmfn fs_n nbs gnd gnd sg13_lv_nmos w=4u l=1u ng=2 as=1.16p ad=0.96p ps=5.16u pd=0.96u
 cw_cf_p cf_p gnd 2f
 cw_cf_n cf_n gnd 2f
+cw_fs_p fs_p gnd 1f
+cw_fs_n fs_n gnd 1f
 
-* comparator pair, 40 uA, folded into the logic domain by thick-oxide pMOS mirrors
-xqap ya_p cf_p ta gnd npn13G2 Nx=1
-xqan ya_n cf_n ta gnd npn13G2 Nx=1
-xmtw ta den tas gnd sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xmta tas ib gnd gnd sg13_lv_nmos w=3.2u l=1u ng=2 as=0.928p ad=0.608p ps=7.56u pd=3.96u
-xmtb ta ib gnd gnd sg13_lv_nmos w=0.4u l=1u as=0.116p ad=0.116p ps=1.38u pd=1.38u
-* wide and short: 0.8 V at 20 uA leaves the pair 0.5 V Vce at slow_hot
-xpap ya_p ya_p vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 as=5.8p ad=3.8p ps=41.2u pd=20.8u
-xpan ya_n ya_n vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 as=5.8p ad=3.8p ps=41.2u pd=20.8u
-xpam ma ya_p vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 as=5.8p ad=3.8p ps=41.2u pd=20.8u
-xpbm mb ya_n vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 as=5.8p ad=3.8p ps=41.2u pd=20.8u
-xnma ma ma gnd gnd sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xnmb mb mb gnd gnd sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* comparator pair, 2 + 2 devices, 50 uA, folded into the logic domain by thick-oxide mirrors
+xqca1 ya_p cf_p ta gnd npn13G2 Nx=1
+xqca2 ya_p cf_p ta gnd npn13G2 Nx=1
+xqcb1 ya_n cf_n ta gnd npn13G2 Nx=1
+xqcb2 ya_n cf_n ta gnd npn13G2 Nx=1
+xmta ta nbs gnd gnd sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.92p ps=6.12u pd=1.92u
+xpap ya_p ya_p vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 as=5.8p ad=4.8p ps=21.2u pd=0.96u
+xpan ya_n ya_n vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 as=5.8p ad=4.8p ps=21.2u pd=0.96u
+xpam ma ya_p vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 as=5.8p ad=4.8p ps=21.2u pd=0.96u
+xpbm mb ya_n vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 as=5.8p ad=4.8p ps=21.2u pd=0.96u
+xnma ma ma gnd gnd sg13_lv_nmos w=4u l=1u ng=2 as=1.16p ad=0.96p ps=5.16u pd=0.96u
+xnmb mb mb gnd gnd sg13_lv_nmos w=4u l=1u ng=2 as=1.16p ad=0.96p ps=5.16u pd=0.96u
 cw_ta ta gnd 2f
 cw_ya_p ya_p gnd 3f
 cw_ya_n ya_n gnd 3f
 cw_ma ma gnd 2f
 cw_mb mb gnd 2f
 
-* current comparison: x rises when lp_p is above lp_n
-xnqa pq ma gnd gnd sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xpq pq pq vdd_logic vdd_logic sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xpx x pq vdd_logic vdd_logic sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xnx x mb gnd gnd sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* Current comparison on vdd_logic: x rises when lp_p is above lp_n. The mirrors
+* run near 6 uA/um, so that pq and its nMOS keep saturation at 1.08 V.
+xnqa pq ma gnd gnd sg13_lv_nmos w=4u l=1u ng=2 as=1.16p ad=0.96p ps=5.16u pd=0.96u
+xpq pq pq vdd_logic vdd_logic sg13_lv_pmos w=8u l=0.5u ng=2 as=2.32p ad=1.92p ps=9.16u pd=0.96u
+xpx x pq vdd_logic vdd_logic sg13_lv_pmos w=8u l=0.5u ng=2 as=2.32p ad=1.92p ps=9.16u pd=0.96u
+xnx x mb gnd gnd sg13_lv_nmos w=4u l=1u ng=2 as=1.16p ad=0.96p ps=5.16u pd=0.96u
 cw_pq pq gnd 2f
 cw_x x gnd 2f
 
-* second stage, a replica of the pq branch: it trips where x sits at balance
-xpy y x vdd_logic vdd_logic sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xny y ma gnd gnd sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-cw_y y gnd 2f
-
-* output: cmp = det_en and (lp_n above lp_p), that is d1 < d2 with swap low
-xo2 vdd_logic gnd y den yb detector_nand2
-xo3p cmp yb vdd_logic vdd_logic sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xo3n cmp yb gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* output, low while det_en is low
+xout vdd_logic gnd x den_b cmp detector_nor2
 cw_cmp cmp gnd 3f
 .ends detector

@@ -20,18 +20,44 @@ xrbp vrb rfp gnd rppd w=1u l=19.1u
 xrbn vrb rfn gnd rppd w=1u l=19.1u
 
 * LO group A, lines 0/2/4/6
-* Nx=4 for 0.5 mA mean with class-C peaks of 2.7 mA (re 7 ohm, ikf 9 mA).
-* Nx=1 (re 28 ohm, ikf 2.3 mA) delivered a quarter of the 80 GHz current.
-xqa0 ga lo0 gnd gnd npn13G2 Nx=4
-xqa2 ga lo2 gnd gnd npn13G2 Nx=4
-xqa4 ga lo4 gnd gnd npn13G2 Nx=4
-xqa6 ga lo6 gnd gnd npn13G2 Nx=4
+* Each LO transistor is four separate Nx=1 devices: together Nx=4 for 0.5 mA mean
+* with class-C peaks of 2.7 mA (re 7 ohm, ikf 9 mA), and four area draws, which
+* halve the line spread of one Nx=4 instance (0.77 degree sigma at slow_hot).
+* A lone Nx=1 (re 28 ohm, ikf 2.3 mA) delivered a quarter of the 80 GHz current.
+xqa0a ga lo0 gnd gnd npn13G2 Nx=1
+xqa0b ga lo0 gnd gnd npn13G2 Nx=1
+xqa0c ga lo0 gnd gnd npn13G2 Nx=1
+xqa0d ga lo0 gnd gnd npn13G2 Nx=1
+xqa2a ga lo2 gnd gnd npn13G2 Nx=1
+xqa2b ga lo2 gnd gnd npn13G2 Nx=1
+xqa2c ga lo2 gnd gnd npn13G2 Nx=1
+xqa2d ga lo2 gnd gnd npn13G2 Nx=1
+xqa4a ga lo4 gnd gnd npn13G2 Nx=1
+xqa4b ga lo4 gnd gnd npn13G2 Nx=1
+xqa4c ga lo4 gnd gnd npn13G2 Nx=1
+xqa4d ga lo4 gnd gnd npn13G2 Nx=1
+xqa6a ga lo6 gnd gnd npn13G2 Nx=1
+xqa6b ga lo6 gnd gnd npn13G2 Nx=1
+xqa6c ga lo6 gnd gnd npn13G2 Nx=1
+xqa6d ga lo6 gnd gnd npn13G2 Nx=1
 
 * LO group B, lines 1/3/5/7
-xqb1 gb lo1 gnd gnd npn13G2 Nx=4
-xqb3 gb lo3 gnd gnd npn13G2 Nx=4
-xqb5 gb lo5 gnd gnd npn13G2 Nx=4
-xqb7 gb lo7 gnd gnd npn13G2 Nx=4
+xqb1a gb lo1 gnd gnd npn13G2 Nx=1
+xqb1b gb lo1 gnd gnd npn13G2 Nx=1
+xqb1c gb lo1 gnd gnd npn13G2 Nx=1
+xqb1d gb lo1 gnd gnd npn13G2 Nx=1
+xqb3a gb lo3 gnd gnd npn13G2 Nx=1
+xqb3b gb lo3 gnd gnd npn13G2 Nx=1
+xqb3c gb lo3 gnd gnd npn13G2 Nx=1
+xqb3d gb lo3 gnd gnd npn13G2 Nx=1
+xqb5a gb lo5 gnd gnd npn13G2 Nx=1
+xqb5b gb lo5 gnd gnd npn13G2 Nx=1
+xqb5c gb lo5 gnd gnd npn13G2 Nx=1
+xqb5d gb lo5 gnd gnd npn13G2 Nx=1
+xqb7a gb lo7 gnd gnd npn13G2 Nx=1
+xqb7b gb lo7 gnd gnd npn13G2 Nx=1
+xqb7c gb lo7 gnd gnd npn13G2 Nx=1
+xqb7d gb lo7 gnd gnd npn13G2 Nx=1
 
 * group inductor
 * The group nodes swing in anti-phase at 80 GHz with equal DC, so one inductor

@@ -157,3 +157,167 @@ Second reading
        with vcc at 2.3 V or more and the LO present, and that a new start
        repeats the search.
      - README port table; FSM bench planned.
+
+Review of the revision
+----------------------
+
+The revision after the first landing (drivers that limit at every corner, node
+rules for the LO path, a detector with more slope and less offset, the operating
+current with the detector off, and a CPU budget for the sign-off) was reviewed by
+one reviewer in the same way. Its findings, and the faults measured on the first
+cut that prompted the revision, are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 32 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 14
+     - fatal
+     - The swap cancels offsets after the multipliers, not selector or port
+       delays, so a slow neighbour selector parks both passes late.
+     - Uncancelled detector delay budgeted at 0.3 degree sigma; selectors
+       and multipliers under the LO path's node rules.
+     - ``trimmed`` prints each adder's searched code beside its code of least
+       FFT error (``adderK_code``, ``adderK_best_fft_code``) for every seed;
+       the detector's seeded block bench gives the uncancelled delay
+       (``doc/detector.rst``).
+   * - 15
+     - serious
+     - Rounding the mean of the two one-sided passes up adds half a step.
+     - The code kept is floor((first + second) / 2).
+     - ``tests/test_search.py`` (first + second odd, both orders); the
+       transistor search checks every kept code against the rule.
+   * - 16
+     - serious
+     - A PTAT swing on resistor loads cannot stay within 15% of tt in volts.
+     - The criterion is the swing in units of kT/q at the core bases.
+     - ``chain`` prints ``lo_swing_mv`` and ``lo_swing_vt`` at every corner;
+       ``function`` row at every corner.
+   * - 17
+     - serious
+     - A 0-degree line crosses three nodes of about 0.56 degree sigma each,
+       about 0.97 degree against 0.6.
+     - The 0-degree line budget is set node by node before the drivers are
+       redrawn.
+     - ``doc/line_budget.rst``; ``make mismatch-study``
+       (``doc/mismatch_study.rst``); ``spacing_error_mismatch`` row.
+   * - 18
+     - serious
+     - Nine searches of 32 readings on most of the chain's devices do not fit
+       150 CPU-minutes at the first cut's transient speed.
+     - One transient a search for all four quadrants, 1 ps steps at reltol
+       1e-3 on the LO path (within 0.02 degree of a 0.25 ps, 1e-4 reference),
+       trapezoidal 0.5 ps steps on the whole chain (within 0.05 dB), fewer
+       PSP devices in the calibration cells and the detector.
+     - ``.ci/run`` prints its duration; the README's bench table gives each
+       bench's CPU-minutes from one whole run.
+   * - 19
+     - minor
+     - The plan's unit current gave 0.93 degree steps and 5.57 degrees of
+       range; four-instance pairs at 3 mV a code still left 2.6 degrees of
+       detector offset at 3 sigma.
+     - Unit current 0.03 of the fixed tail; detector slope of 5 mV a code or
+       more.
+     - ``trim_range`` and ``trim_step`` rows; ``trimmed`` prints
+       ``adderK_offset_steps`` ((first - second) / 2) for every seed.
+   * - M1
+     - fatal
+     - Measured: the drivers' last stage did not limit at the slow corners,
+       and the gain fell to -10.7 dB (slow_cold) and -32.7 dB (slow_hot).
+     - Drivers redesigned to limit at every corner with a PTAT swing.
+     - ``function`` and ``conversion_gain`` rows at every corner; ``chain``
+       prints the swing ratio of the last stage.
+   * - M2
+     - serious
+     - Measured: per-adder sigma of 1.1 to 2.6 degrees from the drivers'
+       first-stage pairs at slow_hot.
+     - Node rules and the node-by-node budget.
+     - ``make mismatch-study``; ``spacing_error_mismatch`` row.
+   * - M3
+     - serious
+     - Measured: the same code read -1.73 mV and -0.61 mV at two decisions
+       of one search, more than a step apart.
+     - Every search ends with a repeat reading of its last code.
+     - ``calibrated`` and ``trimmed`` print ``settle_steps_max``, which must
+       stay under 0.2.
+   * - M4
+     - serious
+     - Measured: the comparator threshold moved by up to 13 mV with
+       mismatch against 0.7 mV a code, so both passes ran to the ends.
+     - Detector with at least 5 mV a code and four-instance pairs.
+     - ``trimmed`` (5 seeds at slow_hot) prints both passes and
+       ``adderK_range_end``; ``spacing_error_mismatch`` row.
+   * - M5
+     - minor
+     - Measured: the supply current was taken with det_en high.
+     - ``chain`` takes ``ivcc_ma`` with det_en low and prints
+       ``ivcc_calibration_ma`` after raising det_en.
+     - ``supply_current`` row.
+
+Review of the detector change
+-----------------------------
+
+The detector of the revision (selectors ahead of two multipliers) was replaced by
+eight always-on Gilbert cells, two a quadrant, with a product mux, because the
+selectors were slow and their delays did not cancel. A fresh reviewer worked the
+changed plan through with the specification alone, by hand and with short
+Python sums, before the change landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 32 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - fatal
+     - The swap inverted the product in the mux, after the cells, so cell
+       offsets were the same in both passes: 1.9 degrees sigma for the mean
+       of two passes at slow_hot, and about 16% of draws within 2 degrees.
+     - Each cell has a straight and a crossed lower pair, and swap steers the
+       cell's tail between them; the mux no longer inverts.
+     - Seeded detector block bench (``doc/detector.rst``);
+       ``spacing_error_mismatch`` row; ``trimmed`` prints
+       ``adderK_offset_steps``.
+   * - D2
+     - serious
+     - Both passes round the same way, so floor of the mean is off by up to
+       1.5 steps for a search that returns the last code below the balance.
+     - None: each pass returns the first code at which cmp falls, the
+       smallest code at or above the balance, and floor of the mean then
+       leaves less than one step either way (0 to 1 step without offset),
+       which the budget's one step holds. The suggested floor + 1 would fit
+       the other kind of search and would add a step here.
+     - ``tests/test_search.py``; the yield model (not built yet).
+   * - D3
+     - serious
+     - The comparator's input common mode may saturate its pair at 2.7 V
+       and 95 C, a combination of no locked corner.
+     - Checked on the detector block bench at 2.7 V and 95 C
+       (``doc/detector.rst``).
+     - ``stress`` (Vce at 2.7 V at every corner) for the upper bound; the
+       smallest Vce at 2.7 V and 95 C is a block bench figure only.
+   * - D4
+     - serious
+     - Nine sequential searches of 36 readings at 0.5 ns settling need about
+       100 of the 150 CPU-minutes.
+     - The four quadrants are searched in lockstep in one transient, each on
+       its own product nodes, with each quadrant's threshold through the mux
+       and comparator from DC sweeps at the same corner and seed.
+     - README bench table (CPU-minutes of each bench in one whole run).
+   * - D5
+     - serious
+     - The quasi-static search bypasses the filter's and comparator's
+       dynamics and the FSM's 80 ns decision time.
+     - The carrier-free ``detector_settling`` row drives filter and
+       comparator at a quarter-code overdrive at every corner; the FSM's
+       timed search runs against the model through d_cosim (not built yet).
+     - ``detector_settling`` row; ``fsm`` bench (pending).

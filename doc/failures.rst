@@ -120,3 +120,139 @@ LO transistors of Nx=1
 Nx=1 LO transistors gave a quarter of the 80 GHz current that Nx=4 gives: the
 class-C pulses peak at about 3.5 mA, past the high-injection knee of Nx=1, and
 its 28 Ohm emitter resistance degenerates them. The core uses Nx=4.
+
+Calibration range short at slow_cold without the code inverter
+--------------------------------------------------------------
+With one steering gate on a fixed level in place of the inverter, the quadrant's
+block bench gave 4.62 to 4.83 degrees a side at slow_cold. The unit source kept
+only 0.3 to 0.5 V of drain at 1.08 V and delivered about 25 uA instead of
+28.5 uA, and code 0 was read before the spacing had settled. The switches are
+now 2 x 4 um, the unit source 1.24 um wide, and code 0 settles for 3.25 ns in
+the block bench.
+
+Input-to-output coupling between pair rows
+------------------------------------------
+The first extraction of the quadrant showed 6 fF from ap to o45n and 2 fF from bp
+to o0n, where one pair row's collector buses ran 1 um from the next row's base
+buses over 30 um. The rows now sit 12 um apart with a vcc Metal2 line between
+them, which leaves 1.7 fF on each side, matched.
+
+pSD spacing between npn halves
+------------------------------
+The kit's npn13G2 cells placed 0.3 um apart broke rule pSD.b (0.31 um). The
+halves now sit on a 7.2 um pitch.
+
+Detector product slope lost to overlapping edges
+------------------------------------------------
+With the earlier of the two lines on a cell's lower pair, the new detector's
+cells gave 3 to 4.7 mV a degree at tt, because both port edges are longer than
+the 45 degrees between them. The later line now goes to the lower pair, whose
+path through the quad emitters is the slower one (8.8 mV a degree in the same
+scratch run).
+
+Detector product ripple moved the balance
+-----------------------------------------
+With 20 fF on each product node, fast_cold balanced 0.6 degree off without
+mismatch. The 40 GHz ripple of the shared, crossed loads acted back on the two
+cells unequally, and the mux pairs rectified it. Each product node now carries
+60 fF and feeds the mux through 2 kOhm (0.25 degree), at the price of about
+0.5 ns of settling.
+
+Comparator mirror out of saturation at 1.08 V
+---------------------------------------------
+The detector's comparator threshold sat 7 mV off at slow_hot, because a 1 um
+nMOS diode at 25 uA left the logic-side mirror 0.27 V. The mirrors are now
+wider, near 6 uA/um, which leaves about 1 mV.
+
+Idle mux pairs fading out slowly
+--------------------------------
+After a change of sel or swap, the old mux pair's floating emitter kept it
+conducting for nanoseconds. Every pair now has a 10 uA bleed.
+
+Detector offset not cancelled by an inversion after the cells
+-------------------------------------------------------------
+The first cut of the new detector inverted the product in the mux when swap is
+high, after the cells, so every offset inside a cell was the same in both passes:
+1.9 degrees sigma at slow_hot (8 seeds) for the mean of two passes, against
+0.5 degree. The cells now invert the product themselves, with a straight and a
+crossed lower pair whose tails swap steers. That cancels the loads, the tails,
+the mux and the comparator, but not the switching offsets of the cells: a Vbe
+offset moves the instant at which its pair switches, which with 20 ps edges and
+lines 6.25 ps apart acts like a line delay and is inverted with the product.
+The mean of two passes is still 1.1 degrees sigma at slow_hot (56 readings,
+block testbench). Exchanging the neighbours between the passes or a detector
+offset trim is needed; neither is built.
+
+Swap settling through the product pole
+--------------------------------------
+With the inversion inside the cells, a change of swap moves the whole product
+through the 0.2 ns pole of the product nodes, and ``p_k - n_k`` settles in 0.7
+to 1.2 ns. 30 fF product capacitors gave 0.7 ns at tt but doubled the balance
+error, so the 60 fF stay and the search waits 1.3 ns after swap.
+
+Chop switches at the knee of the tail mirror
+--------------------------------------------
+10 um tail switches left the cell's tail mirror at the knee of its curve at
+slow_cold, where it lost 1.6% of its current. They are 24 um wide (23 mV).
+Two large switch drivers in series left both switches off for about 0.1 ns and
+emptied the tails; a predriver now feeds one driver per switch gate.
+
+Idle mux pairs leaking into mo
+------------------------------
+With one sense per quadrant, a 10 uA bleed in each idle mux pair passed its own
+quadrant's product into ``mo`` at a sixth of the watched one. The bleed is now
+about 0.4 uA, under 1% of the watched pair's current.
+
+Bleed drains kicked past 1.32 V
+-------------------------------
+A rising chop switch gate kicked the idle lower pair's bleed drain to 1.36 V at
+2.7 V before the channel formed. Each bleed now sits under a cascode with its
+gate on vdd_logic.
+
+Quadrant searches with a shared selector
+----------------------------------------
+Searching the quadrants one after another in one transient left the first
+reading after each change of sel unsettled: the old selectors swung the
+multiplier output by 30 mV and rang for over a nanosecond, and one quadrant's
+first pass went the wrong way. The search now reads every quadrant's own
+product nodes in lockstep and runs both passes of all four in one transient.
+
+LO driver offsets turned into phase by DC gain
+----------------------------------------------
+A three-stage driver without degeneration moved each line by 3.2 degrees sigma
+at slow_hot, 2.26 degrees from the first pair alone. Its DC gain of about 20
+carried the pair's offset to the limiter as a duty-cycle shift, and the unequal
+edges of the follower and the class-C base turned that into phase. Both gain
+stages are now degenerated by an emitter resistor that a 300 fF cap_cmim
+shorts above about 1 GHz, so their DC gain is about 1, and the driver gives
+0.81 degree sigma (32 seeds, block testbench).
+
+Line follower slewing
+---------------------
+A plain 1.5 mA sink under the line follower lost 28% of the core-base swing
+and delayed the falling edge into about 90 fF of line load (core, detector and
+replica couplers). Two npn13G2 pull-down sinks driven from the opposite
+limiter collector now pull hardest while the line falls.
+
+Pull-down sinks over 1.5 V
+--------------------------
+With their emitters grounded, the pull-down sinks saw 1.66 V of Vce at the tap
+peak at tt. Their emitters now return to a node that 1 pF holds and an nMOS
+source feeds, about 0.4 V above ground.
+
+sg13_lv drains near vcc
+-----------------------
+The driver's input-level sink had its drain at 2.23 V at fast_cold. A 26 kOhm
+rppd now holds it at 1.20 V, and a 6 kOhm rppd holds the pMOS-mirror leg at
+1.18 V. The quadrant's level sink (``xmlvl``) has the same fault, with its
+drain 0.55 V below vcc; it is listed in ``signoff/pending`` until the quadrant
+is redrawn with a series resistor.
+
+Adder swing lost to the quadrant's wiring
+-----------------------------------------
+The extracted quadrant gives about 30% less swing at the adder outputs than its
+schematic (31.6 against 45.7 mV a side at tt, ``untrimmed``), because the
+outputs carry 14 to 25 fF of wiring where the schematic estimated 4 fF, and the
+inputs 12 to 28 fF. The p and n sides of each output also differ by 5 to 8 fF.
+At slow_hot the drivers then see about 40 mV and limit to 0.81 of I*R. The
+output trunks must be shortened and balanced when the quadrant is redrawn.

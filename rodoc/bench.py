@@ -15,6 +15,15 @@ from rodoc.phase import read_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 EDGE = 20e-12
+
+# LO path without RF: trapezoidal steps of at most 1.5 ps at reltol 1e-3 keep the line
+# phases within 0.02 degree of a 0.25 ps, 1e-4 gear reference in a quarter of its time
+LO_STEP = 1.5e-12
+LO_OPTIONS = ".option reltol=1e-3 method=trap"
+# Whole chain at 81 GHz: 0.5 ps trapezoidal steps keep the gain within 0.05 dB of that
+# reference; gear damps the 81 GHz tone and read 0.4 dB low at 0.5 ps.
+CHAIN_STEP = 0.5e-12
+CHAIN_OPTIONS = ".option reltol=1e-3 method=trap"
 LO_HZ = 20e9
 LO_LINES = [f"xr.lo{k}" for k in range(8)]
 
@@ -89,6 +98,61 @@ def control_sources(plan):
     return "\n".join(lines)
 
 
+# Block-wise mismatch study (make mismatch-study, outside CI): the kit's draw stays on
+# in the named block only
+STUDY_VARIABLE = "RODOC_MISMATCH_ONLY"
+KIT_DEVICES = {"npn13g2", "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim"}
+
+
+def mismatch_only(netlist, block, copy):
+    """Copy of the cell netlist with mm_ok=0 on every kit device outside 'block' and the subcircuits it uses."""
+    logical = []
+    for line in netlist.read_text().splitlines():
+        if line.startswith("+") and logical:
+            logical[-1] += " " + line[1:].strip()
+        else:
+            logical.append(line)
+
+    def model(words):
+        return [word for word in words[1:] if "=" not in word][-1]
+
+    # which subcircuit each line belongs to, and what each subcircuit instantiates
+    owners, uses, stack = [], {}, []
+    for line in logical:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            stack.append(words[1])
+            uses.setdefault(words[1], set())
+        elif keyword == ".ends" and stack:
+            stack.pop()
+        elif keyword.startswith("x") and stack:
+            uses[stack[-1]].add(model(words))
+        owners.append(stack[-1] if stack else None)
+    if block not in uses:
+        raise BenchError(f"{STUDY_VARIABLE}={block}: no such subcircuit in {netlist}")
+    kept, todo = set(), [block]
+    while todo:
+        name = todo.pop()
+        if name not in kept:
+            kept.add(name)
+            todo += [used for used in uses.get(name, ()) if used in uses]
+
+    out = []
+    for line, owner in zip(logical, owners):
+        words = line.split()
+        if words and words[0].lower().startswith("x") and owner not in kept and model(words).lower() in KIT_DEVICES:
+            line += " mm_ok=0"
+        out.append(line)
+    copy.write_text("\n".join(out) + "\n")
+    return copy
+
+
+def closing(name):
+    """Last lines of a deck's control section: every saved vector into NAME.txt."""
+    return ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt all", ".endc", ".end", ""]
+
+
 class Runner:
     """Writes and runs decks in the bench's folder, with the sign-off header and cells."""
 
@@ -102,11 +166,15 @@ class Runner:
             if not pathlib.Path(path).is_file():
                 raise BenchError(f"{path}: no such file")
         self.folder.mkdir(parents=True, exist_ok=True)
+        study = os.environ.get(STUDY_VARIABLE)
+        if study:
+            self.netlist = str(mismatch_only(pathlib.Path(self.netlist), study, self.folder / "cells_study.spice"))
         init = kit.spiceinit() + f"\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n"
         (self.folder / ".spiceinit").write_text(init)
         self.runs = 0
 
-    def deck(self, name, plan, saves, prf_dbm=-300.0, flo=LO_HZ, step=0.5e-12, reltol=None):
+    def deck(self, name, plan, saves, prf_dbm=-300.0, flo=LO_HZ, chain=False):
+        step, options = (CHAIN_STEP, CHAIN_OPTIONS) if chain else (LO_STEP, LO_OPTIONS)
         return "\n".join(
             [
                 f"* {name}: RODOC receiver, {len(plan.segments)} segments",
@@ -117,40 +185,31 @@ class Runner:
                 f".param flo={flo:.6g} frf=81g prf_dbm={prf_dbm} plo_dbm=0",
                 f".include {ROOT / 'benches' / 'rodoc_fixture.inc'}",
                 control_sources(plan),
-                f".option reltol={reltol:g}" if reltol else "",
+                options,
                 ".save " + " ".join(f"v({node})" for node in saves),
                 f".tran {step:.6g} {plan.stop:.6g} {plan.windows()[0][0] - 10e-12:.6g} {step:.6g}",
                 ".control",
                 "run",
-                "set wr_singlescale",
-                "set wr_vecnames",
-                f"wrdata {name}.txt all",
-                ".endc",
-                ".end",
-                "",
             ]
+            + closing(name)
         )
 
     def run(self, name, plan, saves, **options):
-        self.run_deck(name, self.deck(name, plan, saves, **options))
+        return self.run_text(name, self.deck(name, plan, saves, **options))
+
+    def run_text(self, name, text):
+        """Runs a deck that ends with 'wrdata NAME.txt', and reads that file."""
+        self.run_deck(name, text)
         return read_wrdata(self.folder / f"{name}.txt")
 
     def run_deck(self, name, text):
-        self.wait(self.start(name, text))
-
-    def start(self, name, text):
-        """Starts ngspice on a deck in the background; wait() checks it."""
         deck = self.folder / f"{name}.sp"
         deck.write_text(text)
-        log = open(self.folder / f"{name}.log", "w")
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
-        return name, process, log
-
-    def wait(self, started):
-        name, process, log = started
-        status = process.wait()
-        log.close()
+        # stderr apart: ngspice's stop messages would otherwise split the lines that the control script echoes
+        with open(self.folder / f"{name}.log", "w") as log, open(self.folder / f"{name}.err", "w") as err:
+            status = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=log, stderr=err).returncode
         text = (self.folder / f"{name}.log").read_text(errors="replace")
+        text += (self.folder / f"{name}.err").read_text(errors="replace")
         if status != 0 or "simulation(s) aborted" in text or "Timestep too small" in text:
-            raise BenchError(f"ngspice failed on {self.folder / (name + '.sp')}, see {self.folder / (name + '.log')}")
+            raise BenchError(f"ngspice failed on {deck}, see {self.folder / (name + '.log')}")
         self.runs += 1

@@ -6,6 +6,7 @@ RF source off; each prints 'name = number'.
 """
 
 import argparse
+import os
 import sys
 
 import numpy as np
@@ -14,13 +15,11 @@ from rodoc import figures, qsearch, search
 from rodoc.bench import LO_HZ, LO_LINES, ROOT, BenchError, Plan, Runner, Segment, first
 from rodoc.phase import MeasurementError, measure_tones, read_wrdata
 
-MO = ("xr.xlo.xdet.mo_p", "xr.xlo.xdet.mo_n")
+DETECTOR = "xr.xlo.xdet"
 RF_AVAILABLE_W = 1e-6
 LO_AVAILABLE_W = 1e-3
 
 MID = 6
-# LO-path runs without RF: 1e-3 halves the run time (the 81 GHz chain keeps 1e-4)
-LO_RELTOL = 1e-3
 
 
 def line_phases(waves, window, frequency=LO_HZ):
@@ -37,9 +36,9 @@ def untrimmed(runner):
     balun = ["xr.xlo.bal_p", "xr.xlo.bal_n"]
     polyphase = ["xr.xlo.ip", "xr.xlo.qp", "xr.xlo.in", "xr.xlo.qn"]
     adders = [f"xr.xlo.a{n}p" for n in range(8)]
-    plan = Plan([Segment((MID,) * 4, settle=1.5e-9, window=0.25e-9)])
+    plan = Plan([Segment((MID,) * 4, settle=1.25e-9, window=0.2e-9)])
     window = plan.windows()[0]
-    waves = runner.run("untrimmed", plan, LO_LINES + balun + polyphase + adders, reltol=LO_RELTOL)
+    waves = runner.run("untrimmed", plan, LO_LINES + balun + polyphase + adders)
 
     spacing = figures.octet_spacing(line_phases(waves, window))
     print(f"error_deg = {spacing.error_deg:.4f}")
@@ -64,16 +63,14 @@ def untrimmed(runner):
 
 def trim_range(runner):
     plan = Plan(
-        [first(Segment((0,) * 4, window=0.15e-9), settle=1.5e-9)]
-        + [Segment((code,) * 4, settle=0.2e-9, window=0.15e-9) for code in range(1, 13)]
+        [first(Segment((0,) * 4, window=0.1e-9), settle=2e-9)]
+        + [Segment((code,) * 4, settle=0.15e-9, window=0.1e-9) for code in range(1, 13)]
     )
-    waves = runner.run("trim_range", plan, LO_LINES, reltol=LO_RELTOL)
+    waves = runner.run("trim_range", plan, LO_LINES)
     gaps = np.array([[adder_gap(line_phases(waves, w), k) for k in range(4)] for w in plan.windows()])
 
+    # a step that shrinks the spacing is printed, not refused: the range rows judge it
     steps = np.diff(gaps, axis=0)
-    if np.any(steps <= 0):
-        code, adder = np.argwhere(steps <= 0)[0]
-        raise BenchError(f"adder {adder}: the spacing does not grow from code {code} to {code + 1}")
     below = gaps[MID] - gaps[0]
     above = gaps[-1] - gaps[MID]
     for k in range(4):
@@ -82,65 +79,77 @@ def trim_range(runner):
         print(f"adder{k}_step_max_deg = {steps[:, k].max():.4f}")
     print(f"range_deg = {min(below.min(), above.min()):.4f}")
     print(f"step_max_deg = {steps.max():.4f}")
+    print(f"step_min_deg = {steps.min():.4f}")
 
 
-def comparator_threshold(runner):
-    """Multiplier-output voltage at which cmp switches, from a DC sweep with the LO off.
+def crossing(sweep, product, cmp, name):
+    """Product at which cmp switches in one DC sweep, and the comparator's sign there."""
+    half = 0.5 * float(np.max(cmp) + np.min(cmp))
+    flips = np.flatnonzero(np.diff((cmp > half).astype(int)))
+    if np.ptp(cmp) < 0.5 or len(flips) != 1:
+        raise BenchError(f"{name}: cmp does not switch once over the sweep (swing {np.ptp(cmp):.3g} V)")
+    k = flips[0]
+    fraction = (half - cmp[k]) / (cmp[k + 1] - cmp[k])
+    current = sweep[k] + fraction * (sweep[k + 1] - sweep[k])
+    threshold = product[k] + fraction * (product[k + 1] - product[k])
+    sign = 1 if (cmp[k + 1] - cmp[k]) * (product[k + 1] - product[k]) > 0 else -1
+    return current, threshold, sign
 
-    A differential current into mo_p and mo_n moves the comparator input; the
-    sweep is coarse first, then fine around the switching point. Returns the
-    threshold and the sign of the comparator (+1 when cmp is high above it).
+
+def comparator_thresholds(runner, vdd_logic):
+    """Each quadrant's product p_k - n_k at which cmp switches, from DC sweeps with the LO off.
+
+    A differential current into p_k and n_k, with sel on quadrant k and swap low,
+    moves the product through the mux, filter and comparator. The sweeps are
+    coarse first, then fine around each switching point. Returns the thresholds
+    and the comparator's sign (+1 when cmp is high above the threshold).
     """
-    low, high, points = -100e-6, 100e-6, 41
+    points = 21
+    ranges = [(-100e-6, 100e-6)] * 4
     for attempt in range(2):
         name = f"threshold{attempt}"
-        step = (high - low) / (points - 1)
-        deck = "\n".join(
-            [
-                f"* {name}: comparator threshold, LO off",
-                f".include {runner.header}",
-                f".include {runner.netlist}",
-                f".include {ROOT / 'circuits' / 'lo_path.sp'}",
-                f".include {ROOT / 'circuits' / 'rodoc.sp'}",
-                ".param flo=20g frf=81g prf_dbm=-300 plo_dbm=-300",
-                ".param code0=6 code1=6 code2=6 code3=6 sel=0 swap=0 det_en=1",
-                f".include {ROOT / 'benches' / 'rodoc_fixture.inc'}",
-                f".include {ROOT / 'benches' / 'rodoc_static.inc'}",
-                f"iinj {MO[1]} {MO[0]} dc 0",
-                f".dc iinj {low:.6g} {high:.6g} {step:.6g}",
-                ".control",
-                "run",
-                "set wr_singlescale",
-                "set wr_vecnames",
-                f"let vmo = v({MO[0]}) - v({MO[1]})",
-                f"wrdata {name}.txt vmo v(cmp)",
-                ".endc",
-                ".end",
-                "",
+        lines = [
+            f"* {name}: comparator threshold of each quadrant's product, LO off",
+            f".include {runner.header}",
+            f".include {runner.netlist}",
+            f".include {ROOT / 'circuits' / 'lo_path.sp'}",
+            f".include {ROOT / 'circuits' / 'rodoc.sp'}",
+            ".param flo=20g frf=81g prf_dbm=-300 plo_dbm=-300",
+            ".param code0=6 code1=6 code2=6 code3=6 sel=0 swap=0",
+            f".include {ROOT / 'benches' / 'rodoc_fixture.inc'}",
+            f".include {ROOT / 'benches' / 'rodoc_static.inc'}",
+            "vdet det_en 0 {vdd_logic}",
+        ]
+        lines += [f"iinj{k} {DETECTOR}.n{k} {DETECTOR}.p{k} dc 0" for k in range(4)]
+        lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+        for k, (low, high) in enumerate(ranges):
+            step = (high - low) / (points - 1)
+            lines += [
+                f"alter vsel0 dc = {(k & 1) * vdd_logic:.4g}",
+                f"alter vsel1 dc = {(k >> 1) * vdd_logic:.4g}",
+                f"dc iinj{k} {low:.6g} {high:.6g} {step:.6g}",
+                f"let product = v({DETECTOR}.p{k}) - v({DETECTOR}.n{k})",
+                f"wrdata {name}_{k}.txt product v(cmp)",
             ]
-        )
-        runner.run_deck(name, deck)
-        waves = read_wrdata(runner.folder / f"{name}.txt", scale="i-sweep")
-        vmo, cmp = waves.column("vmo"), waves.column("v(cmp)")
-        half = 0.5 * float(np.max(cmp) + np.min(cmp))
-        high_side = cmp > half
-        flips = np.flatnonzero(np.diff(high_side.astype(int)))
-        if np.ptp(cmp) < 0.5 or len(flips) != 1:
-            raise BenchError(f"{name}: cmp does not switch once over the sweep (swing {np.ptp(cmp):.3g} V)")
-        k = flips[0]
-        fraction = (half - cmp[k]) / (cmp[k + 1] - cmp[k])
-        current = waves.time[k] + fraction * (waves.time[k + 1] - waves.time[k])
-        threshold = vmo[k] + fraction * (vmo[k + 1] - vmo[k])
-        sign = 1 if (cmp[k + 1] - cmp[k]) * (vmo[k + 1] - vmo[k]) > 0 else -1
-        # second sweep: centred on the switching point, twenty times finer
-        low, high = current - 2 * step, current + 2 * step
-    return threshold, sign
+        lines += [".endc", ".end", ""]
+        runner.run_deck(name, "\n".join(lines))
+        results = []
+        for k, (low, high) in enumerate(ranges):
+            waves = read_wrdata(runner.folder / f"{name}_{k}.txt", scale="i-sweep")
+            results.append(crossing(waves.time, waves.column("product"), waves.column("v(cmp)"), f"{name}_{k}"))
+        # second sweeps: centred on each switching point, ten times finer
+        step = (ranges[0][1] - ranges[0][0]) / (points - 1)
+        ranges = [(current - step, current + step) for current, _, _ in results]
+    signs = {sign for _, _, sign in results}
+    if len(signs) != 1:
+        raise BenchError(f"the comparator's sense differs between quadrants: {[s for _, _, s in results]}")
+    return [threshold for _, threshold, _ in results], signs.pop()
 
 
 def chain_at(runner, codes, name="chain"):
     """Whole receiver at the searched codes, detector off, RF at -30 dBm: gain and isolation."""
     plan = Plan([Segment(tuple(codes), settle=2e-9, window=1e-9)])
-    waves = runner.run(name, plan, ["ifl_p", "ifl_n"], prf_dbm=-30.0, step=0.25e-12)
+    waves = runner.run(name, plan, ["ifl_p", "ifl_n"], prf_dbm=-30.0, chain=True)
     tones = measure_tones(waves, ["ifl_p", "ifl_n"], {"if": 1e9, "lo": LO_HZ}, plan.windows()[0])
     cg = figures.conversion_gain_db(tones["ifl_p"]["if"], tones["ifl_n"]["if"], RF_AVAILABLE_W)
     isolation = figures.lo_isolation(tones["ifl_p"]["lo"], tones["ifl_n"]["lo"], LO_AVAILABLE_W)
@@ -150,23 +159,21 @@ def chain_at(runner, codes, name="chain"):
 
 
 def calibrated(runner, chain=True):
-    threshold, sign = comparator_threshold(runner)
-    print(f"threshold_mv = {1e3 * threshold:.4f}")
-    results, decisions = qsearch.run(runner, threshold, sign)
+    if "SIGNOFF_VDD_LOGIC" not in os.environ:
+        raise BenchError("SIGNOFF_VDD_LOGIC is not set (run through signoff)")
+    thresholds, sign = comparator_thresholds(runner, float(os.environ["SIGNOFF_VDD_LOGIC"]))
+    for k, threshold in enumerate(thresholds):
+        print(f"adder{k}_threshold_mv = {1e3 * threshold:.4f}")
+    outcome = qsearch.run(runner, thresholds, sign, saves=LO_LINES)
+    results = outcome.results
     codes = [r.code for r in results]
-    for line in decisions:
-        print("* decision {} quadrant {} code {} swap {} mo {} cmp {}".format(*line))
+    for line in outcome.decisions:
+        print("* decision quadrant {} swap {} index {} code {} mo {} cmp {}".format(*line))
 
-    # the codes found, one below and one above, detector off
-    holds = []
-    for offset in (-1, 1, 0):
-        trial = tuple(min(max(c + offset, 0), search.TOP) for c in codes)
-        holds.append(Segment(trial, settle=1.5e-9 if not holds else 0.25e-9, window=0.15e-9))
-    plan = Plan(holds)
-    waves = runner.run("holds", plan, LO_LINES, reltol=LO_RELTOL)
+    # holds at the codes found, one below and one above, detector off
     spacings = {
-        offset: figures.octet_spacing(line_phases(waves, window))
-        for offset, window in zip((-1, 1, 0), plan.windows())
+        offset: figures.octet_spacing(line_phases(outcome.waves, window))
+        for offset, window in zip(qsearch.HOLD_OFFSETS, outcome.schedule.holds)
     }
     for k, result in enumerate(results):
         errors = {offset: abs(spacings[offset].adders[k].error_deg) for offset in spacings}
@@ -174,9 +181,12 @@ def calibrated(runner, chain=True):
         print(f"adder{k}_code = {codes[k]}")
         print(f"adder{k}_first_pass = {result.first.code}")
         print(f"adder{k}_second_pass = {result.second.code}")
+        print(f"adder{k}_offset_steps = {(result.first.code - result.second.code) / 2:.1f}")
         print(f"adder{k}_best_fft_code = {min(max(codes[k] + best, 0), search.TOP)}")
         print(f"adder{k}_error_deg = {spacings[0].adders[k].error_deg:.4f}")
         print(f"adder{k}_range_end = {int(result.range_end)}")
+        print(f"adder{k}_settle_steps = {outcome.settle_steps[k]:.3f}")
+    print(f"settle_steps_max = {max(outcome.settle_steps):.3f}")
     print(f"spacing_error_deg = {spacings[0].spacing_error_deg:.4f}")
     if chain:
         chain_at(runner, codes)

@@ -76,13 +76,37 @@ def test_search_schedule_windows():
     from rodoc import qsearch
 
     schedule = qsearch.Schedule()
-    starts = [start for start, _ in schedule.decisions]
-    assert len(schedule.decisions) == 8
+    readings = schedule.readings
+    # four decisions a pass, two passes and one repeat reading, every quadrant at once
+    assert [(r.swap, r.index) for r in readings] == [(0, k) for k in range(4)] + [(1, k) for k in range(5)]
+    starts = [r.start for r in readings] + [start for start, _ in schedule.holds]
     assert all(b > a for a, b in zip(starts, starts[1:]))
     # whole LO periods at 20 GHz in every window
-    for start, end in schedule.decisions:
+    for start, end in [(r.start, r.end) for r in readings] + schedule.holds:
         assert abs((end - start) * 20e9 - round((end - start) * 20e9)) < 1e-6
     # the swap settles longer than a code step
-    gaps = [b - a for a, b in zip(starts, starts[1:])]
-    assert gaps[3] > gaps[2]
-    assert schedule.pass_change() < starts[4]
+    gaps = [b.start - a.end for a, b in zip(readings, readings[1:])]
+    assert gaps[3] == max(gaps) and gaps[3] > gaps[2]
+    assert schedule.holds[-1][1] == schedule.stop
+
+
+def test_repeat_reading_in_steps():
+    from rodoc import qsearch
+
+    decisions, repeats = [], []
+    for quadrant in range(4):
+        # the last two decisions of the second pass: codes 7 and 8, 6 mV apart
+        decisions += [(str(quadrant), "1", "2", "7", "-0.003", "1"), (str(quadrant), "1", "3", "8", "0.003", "0")]
+        repeats.append((str(quadrant), "1", "4", "8", str(0.003 + 0.0006 * quadrant), "0"))
+    steps = qsearch.settle_steps(decisions, repeats)
+    assert steps == pytest.approx([0.0, 0.1, 0.2, 0.3])
+
+
+def test_repeat_reading_without_slope_fails():
+    from rodoc import qsearch
+    from rodoc.bench import BenchError
+
+    decisions = [(str(q), "1", str(i), "12", "0.001", "0") for q in range(4) for i in (2, 3)]
+    repeats = [(str(q), "1", "4", "12", "0.001", "0") for q in range(4)]
+    with pytest.raises(BenchError):
+        qsearch.settle_steps(decisions, repeats)

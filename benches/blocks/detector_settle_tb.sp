@@ -1,4 +1,5 @@
-* detector block bench: comparator threshold and settling without carrier
+* detector block bench: threshold in both senses without carrier, and settling of the
+* product after a swap change and after a code-like step with carrier
 
 * supplies and a PTAT bias that scales with rppd, as the bias block makes it
 vcc vcc 0 {vdd}
@@ -7,155 +8,187 @@ vrsense rsense 0 1
 xrsense rsense 0 0 rppd w=1u l=20u
 bib vcc ib i=50u*(temper+273.15)/300.15*5208*(-i(vrsense))
 
-* silent taps at their DC level, sel = 1, swap low
-.param tap={vdd-1.2}
-vtap gtap 0 {tap}
-rz0 gtap z0 60
-rz1 gtap z1 60
-rz2 gtap z2 60
-rz3 gtap z3 60
-rf0 gtap f0 60
-rf1 gtap f1 60
-rf2 gtap f2 60
-rf3 gtap f3 60
-vsel0 sel0 0 {vdd_logic}
+* Taps as in detector_tb.sp, but written as B sources so that line 1 can move in
+* the middle of a run: 0.25 V peak, 20 ps edges, 35 Ohm. Line n falls through its
+* level n/8 of a period after line 0, shift moves every 45-degree line, and line 1
+* moves by step degrees at tcode. carrier=0 leaves every tap at its DC level.
+.param per=50p edge=20p amp=0.25 tap={vdd-1.2} carrier=0 shift=2 step=-1 tcode=4.5n
+.func tri(x) {1 - 4*abs(x - floor(x) - 0.5)}
+.func wave(d) {tap - carrier*amp*max(-1, min(1, per/(2*edge)*tri((time - d)/per + 0.25)))}
+bz0 gz0 0 v = wave(0*per/8)
+bf0 gf0 0 v = wave((1 + shift/45)*per/8 + step*per/360*u(time - tcode))
+bz1 gz1 0 v = wave(2*per/8)
+bf1 gf1 0 v = wave((3 + shift/45)*per/8)
+bz2 gz2 0 v = wave(4*per/8)
+bf2 gf2 0 v = wave((5 + shift/45)*per/8)
+bz3 gz3 0 v = wave(6*per/8)
+bf3 gf3 0 v = wave((7 + shift/45)*per/8)
+rz0 gz0 z0 35
+rz1 gz1 z1 35
+rz2 gz2 z2 35
+rz3 gz3 z3 35
+rf0 gf0 f0 35
+rf1 gf1 f1 35
+rf2 gf2 f2 35
+rf3 gf3 f3 35
+* rest of each line: the core coupler and wiring
+cz0 z0 0 30f
+cz1 z1 0 30f
+cz2 z2 0 30f
+cz3 z3 0 30f
+cf0 f0 0 30f
+cf1 f1 0 30f
+cf2 f2 0 30f
+cf3 f3 0 30f
+
+* quadrant 0; swap rises at tswap through 1 kOhm with a 20 ps edge when swap1=1
+.param swap0=0 swap1=0 tswap=2.5n
+vsel0 sel0 0 0
 vsel1 sel1 0 0
-vswap swap 0 0
+vswap gswap 0 pwl(0 {swap0*vdd_logic} {tswap} {swap0*vdd_logic} {tswap+20p} {swap1*vdd_logic})
+rswap gswap swap 1k
+vden det_en 0 {vdd_logic}
 cload cmp 0 10f
 
-* Differential current into the product nodes, positive raises mo_p: cmp = 0.
-* 0.5 mA per side is the whole tail of each multiplier, beyond any average
-* the cells can give. The final value sits 0.25 degree past the threshold.
-.param imax=0.5m ifinal=0 tstep=10n den_on=1 tden=10n
-iinjp 0 xdet.mo_p pwl(0 {imax} {tstep} {imax} {tstep+0.1n} {ifinal})
-iinjn xdet.mo_n 0 pwl(0 {imax} {tstep} {imax} {tstep+0.1n} {ifinal})
-vden det_en 0 pwl(0 {den_on*vdd_logic} {tden} {den_on*vdd_logic} {tden+0.1n} {vdd_logic})
-visweep isweep 0 0
-bsweepp 0 xdet.mo_p i=v(isweep)
-bsweepn xdet.mo_n 0 i=v(isweep)
+* product of quadrant 0 as a differential current, positive raises p0
+iinj xdet.n0 xdet.p0 dc 0
 
 xdet vcc vdl 0 ib z0 z1 z2 z3 f0 f1 f2 f3 sel0 sel1 swap det_en cmp detector
 
 .control
 set num_threads=1
+option klu
 let failures = 0
-let wrong = 0
-let half = 0
-let ilow = 0
-let ihigh = 0
-let settle_up = 0
-let settle_down = 0
-let enable = 0
-* 0.25 degree at 1.8 mV per degree
-let vover = 0.45e-3
+let th_mv = vector(2)
+let mo_gain = vector(2)
 
-* threshold: slow sweep with the step sources at zero
-alterparam imax = 0
-alterparam ifinal = 0
+* Threshold without carrier, read as p0 - n0 where cmp switches. swap inverts the
+* product inside the cells and leaves everything after them alone, so the two
+* thresholds should agree, and half their difference is what the two passes leave
+* of the offset after the cells.
+foreach s 0 1
+  alterparam swap0 = $s
+  alterparam swap1 = $s
+  reset
+  dc iinj -100u 100u 0.05u
+  let half = mean(v(vdl))/2
+  let dpn = v(xdet.p0) - v(xdet.n0)
+  let dmo = v(xdet.mo_p) - v(xdet.mo_n)
+  let th = 1e30
+  meas dc th find dpn when v(cmp)=$&half cross=1
+  let m1 = 1e30
+  meas dc m1 find dmo at=-5u
+  let m2 = 1e30
+  meas dc m2 find dmo at=5u
+  let p1 = 1e30
+  meas dc p1 find dpn at=-5u
+  let p2 = 1e30
+  meas dc p2 find dpn at=5u
+  if th gt 1e29
+    let const.failures = const.failures + 1
+  end
+  if m1 gt 1e29
+    let const.failures = const.failures + 1
+  end
+  if m2 gt 1e29
+    let const.failures = const.failures + 1
+  end
+  let const.th_mv[$s] = 1e3*th
+  let const.mo_gain[$s] = (m2 - m1)/(p2 - p1)
+end
+
+* With carrier: 2 degrees off balance, swap rises at 2.5 ns and line 1 moves by
+* -1 degree at 4.5 ns. Each reading is a one-period average ending at t. A code is
+* the change that the 1-degree step makes, and a signal has settled once every
+* later reading is within a fifth of a code of its final value.
+alterparam carrier = 1
+alterparam swap0 = 0
+alterparam swap1 = 1
 reset
-dc visweep -20u 20u 0.02u
+tran 1p 6.5n 0 1p
+let per = 50p
+let dpn = v(xdet.p0) - v(xdet.n0)
 let dmo = v(xdet.mo_p) - v(xdet.mo_n)
-let half = mean(v(vdl))/2
-let const.half = half
-let vth = 1e30
-meas dc vth find dmo when v(cmp)=$&half cross=1
-let vlow = vth - vover
-let vhigh = vth + vover
-let ilow = 1e30
-meas dc ilow when dmo=$&vlow cross=1
-let ihigh = 1e30
-meas dc ihigh when dmo=$&vhigh cross=1
-if vth gt 1e29
-  let const.failures = const.failures + 1
+let final = vector(4)
+let before = vector(2)
+let settle = vector(4)
+let events = vector(2)
+let events[0] = 2.5n
+let events[1] = 4.5n
+let j = 0
+foreach sig dpn dmo
+  foreach e 0 1
+    let tev = events[$e]
+    let ta = tev + 1.4n
+    let tb = tev + 2n
+    let f = 1e30
+    meas tran f avg $sig from=$&ta to=$&tb
+    if f gt 1e29
+      let const.failures = const.failures + 1
+    end
+    let final[2*j + $e] = f
+  end
+  let ta = 4.5n - 0.6n
+  let tb = 4.5n
+  let f = 1e30
+  meas tran f avg $sig from=$&ta to=$&tb
+  let before[j] = f
+  let j = j + 1
 end
-if ilow gt 1e29
-  let const.failures = const.failures + 1
+let code_pn = abs(final[1] - before[0])
+let code_mo = abs(final[3] - before[1])
+let j = 0
+foreach sig dpn dmo
+  let code = code_pn
+  if j eq 1
+    let code = code_mo
+  end
+  foreach e 0 1
+    let tev = events[$e]
+    let f = final[2*j + $e]
+    let last = per
+    let k = 1
+    while k le 140
+      let tb = tev + per + (k - 1)*10p
+      let ta = tb - per
+      let a = 1e30
+      meas tran a avg $sig from=$&ta to=$&tb
+      if abs(a - f) gt code/5
+        let last = tb - tev
+      end
+      let k = k + 1
+    end
+    let settle[2*j + $e] = 1e9*last
+  end
+  let j = j + 1
 end
-if ihigh gt 1e29
-  let const.failures = const.failures + 1
-end
-let const.ilow = ilow
-let const.ihigh = ihigh
-echo threshold_v = $&vth
 
-* from the positive extreme to just below the threshold: cmp rises
-let value = const.ilow
-alterparam imax = 0.5m
-alterparam ifinal = $&value
-alterparam den_on = 1
-reset
-tran 0.1n 100n 0 0.1n
-let half = const.half
-let edge = 1e30
-meas tran edge when v(cmp)=$&half rise=1 from=10n
-let final = 1e30
-meas tran final avg v(cmp) from=90n to=100n
-if edge gt 1e29
-  let const.failures = const.failures + 1
-end
-if final lt half
-  let const.wrong = const.wrong + 1
-end
-let const.settle_up = (edge - 10n)*1e9
-
-* from the negative extreme to just above the threshold: cmp falls
-let value = const.ihigh
-alterparam imax = -0.5m
-alterparam ifinal = $&value
-reset
-tran 0.1n 100n 0 0.1n
-let half = const.half
-let edge = 1e30
-meas tran edge when v(cmp)=$&half fall=1 from=10n
-let final = 1e30
-meas tran final avg v(cmp) from=90n to=100n
-if edge gt 1e29
-  let const.failures = const.failures + 1
-end
-if final gt half
-  let const.wrong = const.wrong + 1
-end
-let const.settle_down = (edge - 10n)*1e9
-
-* det_en raised together with a product just below the threshold: cmp leaves 0 and rises
-let value = const.ilow
-alterparam imax = 0
-alterparam ifinal = $&value
-alterparam tstep = 10n
-alterparam den_on = 0
-reset
-tran 0.1n 100n 0 0.1n
-let half = const.half
-let before = 1e30
-meas tran before avg v(cmp) from=5n to=10n
-let edge = 1e30
-meas tran edge when v(cmp)=$&half rise=1 from=10n
-let final = 1e30
-meas tran final avg v(cmp) from=90n to=100n
-if before gt 1e29
-  let const.failures = const.failures + 1
-end
-if edge gt 1e29
-  let const.failures = const.failures + 1
-end
-if before gt half
-  let const.wrong = const.wrong + 1
-end
-if final lt half
-  let const.wrong = const.wrong + 1
-end
-let const.enable = (edge - 10n)*1e9
+let value = 1e3*code_pn
+echo code_pn_mv = $&value
+let value = 1e3*code_mo
+echo code_mo_mv = $&value
+let value = 1e3*final[0]
+echo swap_high_pn_mv = $&value
+let value = settle[0]
+echo settle_pn_swap_ns = $&value
+let value = settle[1]
+echo settle_pn_code_ns = $&value
+let value = settle[2]
+echo settle_mo_swap_ns = $&value
+let value = settle[3]
+echo settle_mo_code_ns = $&value
 
 setplot const
-let settle = settle_up
-if settle_down gt settle
-  let settle = settle_down
-end
-echo settle_up_ns = $&settle_up
-echo settle_down_ns = $&settle_down
-echo settle_ns = $&settle
-echo enable_ns = $&enable
-echo wrong_decisions = $&wrong
+let value = th_mv[0]
+echo threshold_pn_mv_swap0 = $&value
+let value = th_mv[1]
+echo threshold_pn_mv_swap1 = $&value
+let value = (th_mv[0] - th_mv[1])/2
+echo threshold_pn_mv_two_pass = $&value
+let value = mo_gain[0]
+echo mo_gain_swap0 = $&value
+let value = mo_gain[1]
+echo mo_gain_swap1 = $&value
 echo failed_measures = $&failures
 .endc
 .end
