@@ -6,8 +6,10 @@ Each block's shortest bench was run once more where the specification's
 ranges cross: fast devices hot at the low supply, typical devices against
 slow and fast passives, and slow cold devices against fast passives. The
 runs are ``make crossings`` (``benches/crossings/crossings.toml``), taken on
-the schematics on commit CROSSINGS_COMMIT, except the detector's, which came
-from the same configuration after its last change.
+the schematics of the working tree over commit d34ce74, which became commit
+da3081a. The detector's run came last, on the detector of da3081a; the others
+ran while the detector still had its first always-on cells, without the idle
+crossed lower pair that each cell now adds to the taps' load.
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +96,10 @@ Results
      - 3.8, -12.7
    * - detector, ``detector_settling``
      - cmp right after (ns)
-     - DETECTOR_CROSSING
+     - 14.0
+     - 21.0
+     - 13.8
+     - 15.9
 
 Every block still works at every crossing. Two figures need attention:
 

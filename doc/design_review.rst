@@ -283,7 +283,10 @@ Python sums, before the change landed.
        offsets were the same in both passes: 1.9 degrees sigma for the mean
        of two passes at slow_hot, and about 16% of draws within 2 degrees.
      - Each cell has a straight and a crossed lower pair, and swap steers the
-       cell's tail between them; the mux no longer inverts.
+       cell's tail between them; the mux no longer inverts. The cells'
+       switching offsets still act like line delays and are inverted with the
+       product, so 1.1 degrees sigma remains (open, ``detector_offset`` in
+       ``signoff/pending``).
      - Seeded detector block bench (``doc/detector.rst``);
        ``spacing_error_mismatch`` row; ``trimmed`` prints
        ``adderK_offset_steps``.

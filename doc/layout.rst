@@ -75,25 +75,25 @@ vdd_logic       Metal3 bottom edge, right end
 Results
 -------
 
-The block is 94.5 by 92.8 um (8770 um2). The figures below come from
-``signoff run signoff/quadrant.toml``, which simulates ``benches/quadrant.sp``
-with the extracted quadrant between the schematic bias, balun, polyphase filter
-and LO drivers. The spacing is measured on the two LO lines after their drivers.
+The block is 94.5 by 92.8 um (8770 um2). The figures below come from the whole
+run of ``.ci/run`` on commit da3081a, whose ``signoff run signoff/quadrant.toml``
+simulates ``benches/quadrant.sp`` with the extracted quadrant between the
+schematic bias, balun, polyphase filter and LO drivers. The spacing is measured
+on the two LO lines after their drivers. DRC and LVS passed in the same run, and
+the planted fault (a missing gate contact in one unit source) was refused by LVS.
 
 =========== ============== =============== ================
 Corner      Range below 6  Range above 6   Largest step
 =========== ============== =============== ================
-tt          5.95 deg       5.82 deg        1.13 deg
-slow_hot    5.74 deg       5.53 deg        1.09 deg
-slow_cold   5.30 deg       5.14 deg        1.06 deg
-fast_cold   5.97 deg       5.89 deg        1.08 deg
+tt          5.88 deg       5.83 deg        0.99 deg
+slow_hot    5.72 deg       5.53 deg        1.05 deg
+slow_cold   5.25 deg       5.15 deg        0.92 deg
+fast_cold   5.94 deg       5.92 deg        1.00 deg
 =========== ============== =============== ================
 
-The largest step is always the first one (code 0 to 1), 10 to 25% above the
-others. At the adder outputs that step is no larger than the rest (tt), and the
-45-degree driver's output amplitude moves by 0.4% at the first code edge only, so
-the excess appears to come from the driver's response to the first edge of the
-run rather than from the array. The other steps lie within 4% of each other.
+With an earlier cut of the LO drivers the first step (code 0 to 1) came out 10 to
+25% above the others while the adder outputs showed no such step, so that excess
+came from the driver's response to the first edge of the run, not from the array.
 
 The row counts as met on the schematic, because the source and load blocks of the
 bench have no layout. Only the quadrant is drawn.
