@@ -221,7 +221,8 @@ Limits of this cut
   offset trim before the search would take it out at its source.
 * After a swap change ``p_k - n_k`` takes 0.9 ns at tt and 1.2 ns at the slow
   corners, because the whole inversion passes the product pole (60 fF on
-  1.67 kOhm, about 0.2 ns). A search that reads 0.6 ns after swap reads too early.
+  1.67 kOhm, about 0.2 ns). The transistor search therefore waits 1.3 ns after
+  swap.
   30 fF brings tt to 0.7 ns but about doubles the systematic balance (two
   passes -0.14 to -0.20 degree at ``mo`` at tt, against -0.07 to -0.11).
 * About 15 % of a step at ``mo`` follows the filter, because its 10 kOhm loads
