@@ -148,6 +148,13 @@ def mismatch_only(netlist, block, copy):
     return copy
 
 
+def logic_supply():
+    """vdd_logic of the corner that signoff runs, for the code and detector pins."""
+    if "SIGNOFF_VDD_LOGIC" not in os.environ:
+        raise BenchError("SIGNOFF_VDD_LOGIC is not set (run through signoff)")
+    return float(os.environ["SIGNOFF_VDD_LOGIC"])
+
+
 def closing(name):
     """Last lines of a deck's control section: every saved vector into NAME.txt."""
     return ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt all", ".endc", ".end", ""]

@@ -6,13 +6,12 @@ RF source off; each prints 'name = number'.
 """
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
 from rodoc import figures, qsearch, search
-from rodoc.bench import LO_HZ, LO_LINES, ROOT, BenchError, Plan, Runner, Segment, first
+from rodoc.bench import LO_HZ, LO_LINES, ROOT, BenchError, Plan, Runner, Segment, first, logic_supply
 from rodoc.phase import MeasurementError, measure_tones, read_wrdata
 
 DETECTOR = "xr.xlo.xdet"
@@ -159,12 +158,11 @@ def chain_at(runner, codes, name="chain"):
 
 
 def calibrated(runner, chain=True):
-    if "SIGNOFF_VDD_LOGIC" not in os.environ:
-        raise BenchError("SIGNOFF_VDD_LOGIC is not set (run through signoff)")
-    thresholds, sign = comparator_thresholds(runner, float(os.environ["SIGNOFF_VDD_LOGIC"]))
+    vdd_logic = logic_supply()
+    thresholds, sign = comparator_thresholds(runner, vdd_logic)
     for k, threshold in enumerate(thresholds):
         print(f"adder{k}_threshold_mv = {1e3 * threshold:.4f}")
-    outcome = qsearch.run(runner, thresholds, sign, saves=LO_LINES)
+    outcome = qsearch.run(runner, thresholds, sign, vdd_logic, saves=LO_LINES)
     results = outcome.results
     codes = [r.code for r in results]
     for line in outcome.decisions:

@@ -7,7 +7,6 @@ report the extreme collector-emitter voltages.
 
 import argparse
 import pathlib
-import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]

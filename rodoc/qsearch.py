@@ -11,7 +11,6 @@ the detector is switched off and the codes found, one below and one above,
 are held for the FFT windows of the calling bench.
 """
 
-import os
 import re
 from dataclasses import dataclass
 
@@ -218,11 +217,8 @@ def settle_steps(decisions, repeats):
     return steps
 
 
-def run(runner, thresholds, sign, saves=(), name="search", timing=None):
+def run(runner, thresholds, sign, vdd_logic, saves=(), name="search", timing=None):
     """One transient: the search of every quadrant, then the holds. Returns an Outcome."""
-    if "SIGNOFF_VDD_LOGIC" not in os.environ:
-        raise BenchError("SIGNOFF_VDD_LOGIC is not set (run through signoff)")
-    vdd_logic = float(os.environ["SIGNOFF_VDD_LOGIC"])
     schedule = Schedule(timing)
     waves = runner.run_text(name, deck(runner, schedule, thresholds, sign, vdd_logic, name, saves))
     log = (runner.folder / f"{name}.log").read_text(errors="replace")

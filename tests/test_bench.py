@@ -45,3 +45,13 @@ def test_instances_of_subcircuits_are_left_alone(tmp_path):
 def test_unknown_block_fails(tmp_path):
     with pytest.raises(BenchError):
         study(tmp_path, "nokit_block")
+
+
+def test_logic_supply_needs_signoff(monkeypatch):
+    from rodoc.bench import logic_supply
+
+    monkeypatch.delenv("SIGNOFF_VDD_LOGIC", raising=False)
+    with pytest.raises(BenchError):
+        logic_supply()
+    monkeypatch.setenv("SIGNOFF_VDD_LOGIC", "1.08")
+    assert logic_supply() == 1.08

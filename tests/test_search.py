@@ -110,3 +110,34 @@ def test_repeat_reading_without_slope_fails():
     repeats = [(str(q), "1", "4", "12", "0.001", "0") for q in range(4)]
     with pytest.raises(BenchError):
         qsearch.settle_steps(decisions, repeats)
+
+
+def test_comparator_crossing_in_both_senses():
+    import numpy as np
+
+    from rodoc.lopath import crossing
+
+    sweep = np.linspace(-100e-6, 100e-6, 21)
+    product = 1.67e3 * sweep
+    # cmp rises where the product passes +2.5 mV, halfway between two sweep points
+    rising = np.where(product > 2.5e-3, 1.2, 0.0)
+    current, threshold, sign = crossing(sweep, product, rising, "rising")
+    assert sign == 1
+    assert threshold == pytest.approx(0.5 * (product[10] + product[11]))
+    falling = 1.2 - rising
+    _, threshold_falling, sign_falling = crossing(sweep, product, falling, "falling")
+    assert sign_falling == -1 and threshold_falling == pytest.approx(threshold)
+    assert current == pytest.approx(threshold / 1.67e3)
+
+
+def test_comparator_crossing_refuses_no_switch_or_two():
+    import numpy as np
+
+    from rodoc.bench import BenchError
+    from rodoc.lopath import crossing
+
+    sweep = np.linspace(-1e-4, 1e-4, 21)
+    with pytest.raises(BenchError):
+        crossing(sweep, sweep, np.zeros(21), "flat")
+    with pytest.raises(BenchError):
+        crossing(sweep, sweep, np.where(np.abs(sweep) < 3e-5, 1.2, 0.0), "twice")
