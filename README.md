@@ -43,7 +43,7 @@ Figures from the transistor schematics, with the quadrant simulated from its ext
 
 The bias core's loop has no unity crossing (its loop gain peaks at -8.6 to -8.7 dB over the corners), so the phase margin is that of the eight class-C loops, two of which (a 0-degree and a 45-degree line) the bench measures. The extracted quadrant's row holds at every corner, but `signoff` counts it as met on the schematic because the bench's source and load blocks are not drawn; that is a `tool:` row in `signoff/pending`. Before and after extraction, the spacing error at mid-scale codes at tt is 0.84 and 0.77 degree on the worst adder (0.77 to 0.84 and 0.69 to 0.77 over the four), from `signoff sim signoff/rodoc.toml untrimmed --corner tt` with and without `--schematic` on commit da3081a. The schematic quadrant has no wire loads of its own since it was drawn, so the "before" figure leaves out its wiring, which costs about 30% of the adder swing (`doc/failures.rst`).
 
-The whole run took 35.7 minutes on 8 cores and 223 CPU-minutes (user time of `.ci/run`), against the 30 minutes and 150 CPU-minutes aimed at. Its longest job was `calibrated` at fast_cold, 17.4 minutes with all eight cores busy.
+The whole run took 35.7 minutes on 8 cores and 223 CPU-minutes (user time of `.ci/run`), against the 30 minutes and 150 CPU-minutes aimed at. Its longest job was `calibrated` at fast_cold, 17.4 minutes with all eight cores busy. A second whole run in a fresh clone, on commit e65c22f (a refactor of how the search benches read vdd_logic, and two tests), gave every row the same figure, both configurations SIGNOFF OPEN again, in 38.9 minutes and 223 CPU-minutes.
 
 ## Getting started
 
