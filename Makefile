@@ -5,9 +5,9 @@ QUADRANT := signoff/quadrant.toml
 CROSSINGS := fast_hot_low,typ_passives_wcs,typ_passives_bcs,slow_cold_passives_bcs
 CROSSING_BENCHES := startup balun ppf quadrant lo_driver core detector_settling
 
-.PHONY: all setup generated layout chain test pytest signoff tables crossings mismatch-study clean
+.PHONY: all setup generated layout model chain test pytest signoff tables crossings mismatch-study clean
 
-all: generated layout
+all: generated layout model
 
 setup:
 	$(PYTHON) -m venv .venv
@@ -21,6 +21,13 @@ generated:
 layout:
 	$(PYTHON) layout/quadrant.py
 
+# the phase-domain model for ngspice
+model: build/model/rodoc_phase.osdi
+
+build/model/rodoc_phase.osdi: model/rodoc_phase.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 chain:
 	signoff sim $(CONFIG) chain --corner tt
 
@@ -28,7 +35,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # both configurations run even when the first fails
-signoff: layout
+signoff: layout model
 	status=0; \
 	signoff run $(CONFIG) || status=1; \
 	signoff run $(QUADRANT) || status=1; \
