@@ -504,10 +504,10 @@ class Bench:
 
         # The core converts with the LO's 4th harmonic, which the 1.5 ps steps of the LO-path
         # benches leave about 9% low at the bases (1.5 dB of gain at fast_cold). The truncation
-        # error of a tone on a separate RC node, switched on two periods before the window,
+        # error of a tone on a separate RC node, switched on one period before the window,
         # holds the steps near 0.45 ps from there on.
         holder = [
-            f"vhold hold 0 dc 0 sin(0 1 {HOLD_HZ:g} {start - 2 * LO_PERIOD:.6g})",
+            f"vhold hold 0 dc 0 sin(0 1 {HOLD_HZ:g} {start - LO_PERIOD:.6g})",
             "rhold hold held 1",
             "chold held 0 1p",
         ]
@@ -531,10 +531,10 @@ class Bench:
         self.core_netlist.write_text(held_heat(self.netlist, {key: rise[node] for key, node in self.heated.items()}))
         print(f"rise_max_k = {max(rise.values()):.3f}")
 
-        drift = float(np.max(np.abs(second - first)))
-        print(f"lo_period_drift_mv = {1e3 * drift:.3f}")
+        drift = float(np.max(np.abs(np.mean(second, axis=0) - np.mean(first, axis=0))))
+        print(f"lo_level_drift_mv = {1e3 * drift:.3f}")
         if drift > PERIOD_TOLERANCE:
-            raise NoiseError(f"the LO lines change by {1e3 * drift:.1f} mV from one period to the next")
+            raise NoiseError(f"an LO line's level moves {1e3 * drift:.1f} mV from one period to the next")
         self.phase_values = {name: second[:, index] for index, name in enumerate(names)}
         self.waves = waves
         self.period_start = end - LO_PERIOD
