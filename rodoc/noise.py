@@ -23,11 +23,13 @@ PHASES = 32
 MID = 6
 
 LO_PERIOD = 1 / LO_HZ
-LO_SETTLE = 1.5e-9
+LO_SETTLE = 1.4e-9
+LEVEL_SPACING = 0.2e-9
 GAIN_SETTLE = 0.5e-9
 GAIN_WINDOW = 1e-9
 PWL_STEP = 0.5e-12
 HOLD_HZ = 300e9
+HOLD_LEAD = 2
 HOLD_STEP = 0.75e-12
 
 # checks
@@ -35,6 +37,9 @@ BASE_TOLERANCE = 1e-3
 PERIOD_TOLERANCE = 2e-3
 RESISTOR_TOLERANCE = 0.05
 SUM_TOLERANCE = 1e-3
+LEVEL_LIMIT = 10e-3
+LEVEL_FLOOR = 20e-6
+LEVEL_RATIO = 0.9
 
 SOURCES = ("rrfp", "rrfn")
 LOADS = ("rifp", "rifn")
@@ -224,6 +229,26 @@ def node_levels(operating_points):
         if any(name not in point for name in names):
             raise NoiseError("the frozen operating points do not list the same nodes")
     return {name: sum(point[name] for point in operating_points) / len(operating_points) for name in names}
+
+
+# LO levels
+
+def period_mean(waves, name, start):
+    """Mean of a recorded signal over one LO period from start."""
+    grid = start + LO_PERIOD * np.arange(PHASES) / PHASES
+    return float(np.mean(resample(waves.time, waves.column(name), grid)))
+
+
+def settled_level(means):
+    """Final value of a level that settles geometrically, from three equally spaced means (Aitken)."""
+    first, second, third = (float(mean) for mean in means)
+    step = third - second
+    if abs(step) <= LEVEL_FLOOR:
+        return third
+    ratio = step / (second - first) if second != first else math.inf
+    if not 0 < ratio < LEVEL_RATIO:
+        raise NoiseError(f"a level moving by {second - first:.3g} V and then {step:.3g} V does not settle geometrically")
+    return third + step * ratio / (1 - ratio)
 
 
 # Netlist pieces
@@ -499,15 +524,18 @@ class Bench:
     def record_lo(self):
         probes = sorted({probe for drive in self.drives for probe in drive.probes})
         thermal = sorted(self.heated.values())
-        plan = Plan([Segment((MID,) * 4, settle=LO_SETTLE, window=2 * LO_PERIOD)])
-        start, end = plan.windows()[0]
+        onset = LO_SETTLE - HOLD_LEAD * LO_PERIOD
+        levels = [onset - LO_PERIOD - k * LEVEL_SPACING for k in (2, 1, 0)]
+        plan = Plan([Segment((MID,) * 4, settle=levels[0], window=LO_SETTLE + 2 * LO_PERIOD - levels[0])])
+        start, end = LO_SETTLE, LO_SETTLE + 2 * LO_PERIOD
 
         # The core converts with the LO's 4th harmonic, which the 1.5 ps steps of the LO-path
         # benches leave about 9% low at the bases (1.5 dB of gain at fast_cold). The truncation
-        # error of a tone on a separate RC node, switched on one period before the window,
+        # error of a tone on a separate RC node, faded in two periods before the recorded ones,
         # holds the steps near 0.45 ps from there on.
         holder = [
-            f"vhold hold 0 dc 0 sin(0 1 {HOLD_HZ:g} {start - LO_PERIOD:.6g})",
+            f"bhold hold 0 v = u(time-{onset:.6g}) * min(1, (time-{onset:.6g})/{LO_PERIOD:.6g})"
+            f" * sin({2 * math.pi * HOLD_HZ:.8g}*time)",
             "rhold hold held 1",
             "chold held 0 1p",
         ]
@@ -520,10 +548,35 @@ class Bench:
         print(f"lo_step_max_ps = {1e12 * step:.3f}")
         if step > HOLD_STEP:
             raise NoiseError(f"the LO transient stepped {1e12 * step:.2f} ps in the recorded periods")
+
         grid = start + LO_PERIOD * np.arange(2 * PHASES) / PHASES
         names = LO_LINES + probes
         values = resample(waves.time, np.column_stack([waves.column(name) for name in names]), grid)
         first, second = values[:PHASES], values[PHASES:]
+        drift = float(np.max(np.abs(np.mean(second, axis=0) - np.mean(first, axis=0))))
+        print(f"lo_level_drift_mv = {1e3 * drift:.3f}")
+        if drift > PERIOD_TOLERANCE:
+            raise NoiseError(f"an LO line's level moves {1e3 * drift:.1f} mV from one period to the next")
+        self.phase_values = {name: second[:, index] for index, name in enumerate(names)}
+
+        # The class-C bias loops settle with a time constant of 0.4 to 0.6 ns, so each line
+        # is moved by what is left of its loop's settling, extrapolated from three earlier periods.
+        self.offsets = {}
+        for drive in self.drives:
+            moves = []
+            for probe, resistive in zip(drive.probes, drive.resistive):
+                if resistive:
+                    means = [period_mean(waves, probe, time) for time in levels]
+                    move = settled_level(means) - float(np.mean(self.phase_values[probe]))
+                    self.offsets[probe] = move
+                    moves.append(move)
+            self.offsets[LO_LINES[drive.line]] = float(np.mean(moves))
+        correction = max(abs(move) for move in self.offsets.values())
+        print(f"lo_level_correction_mv = {1e3 * correction:.3f}")
+        if correction > LEVEL_LIMIT:
+            raise NoiseError(f"an LO line is {1e3 * correction:.1f} mV from its settled level")
+        for name, move in self.offsets.items():
+            self.phase_values[name] = self.phase_values[name] + move
 
         rises = resample(waves.time, np.column_stack([waves.column(name) for name in thermal]), grid[PHASES:])
         rise = dict(zip(thermal, np.mean(rises, axis=0)))
@@ -531,11 +584,6 @@ class Bench:
         self.core_netlist.write_text(held_heat(self.netlist, {key: rise[node] for key, node in self.heated.items()}))
         print(f"rise_max_k = {max(rise.values()):.3f}")
 
-        drift = float(np.max(np.abs(np.mean(second, axis=0) - np.mean(first, axis=0))))
-        print(f"lo_level_drift_mv = {1e3 * drift:.3f}")
-        if drift > PERIOD_TOLERANCE:
-            raise NoiseError(f"an LO line's level moves {1e3 * drift:.1f} mV from one period to the next")
-        self.phase_values = {name: second[:, index] for index, name in enumerate(names)}
         self.waves = waves
         self.period_start = end - LO_PERIOD
         self.recorded = measure_tones(waves, LO_LINES, {"lo": LO_HZ}, (self.period_start, end))
@@ -642,6 +690,7 @@ class Bench:
         sources = []
         for probe in drive.probes:
             wave = resample(self.waves.time, self.waves.column(probe), self.period_start + fine)
+            wave = wave + self.offsets.get(probe, 0.0)
             wave[-1] = wave[0]
             body = " ".join(f"{time:.6g} {value:.6f}" for time, value in zip(fine, wave))
             sources.append(f"pwl({body}) r=0")

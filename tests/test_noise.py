@@ -248,3 +248,21 @@ def test_every_npn_is_held_at_its_own_rise():
         noise.held_heat(DRIVER, {("shm_core", "nokit_device"): 1.0})
     with pytest.raises(noise.NoiseError):
         noise.heated(DRIVER.replace("sg13_lv_nmos", "lo_driver"), ["shm_core"])
+
+
+# LO levels
+
+def test_settled_level_of_a_geometric_approach():
+    final, ratio = 0.6586, 0.62
+    means = [final - 8e-3 * ratio**k for k in range(3)]
+    assert noise.settled_level(means) == pytest.approx(final, abs=1e-9)
+    falling = [final + 8e-3 * ratio**k for k in range(3)]
+    assert noise.settled_level(falling) == pytest.approx(final, abs=1e-9)
+
+
+def test_settled_level_leaves_a_settled_line_alone_and_refuses_a_wandering_one():
+    assert noise.settled_level([0.65, 0.65001, 0.65002]) == 0.65002
+    with pytest.raises(noise.NoiseError):
+        noise.settled_level([0.650, 0.652, 0.651])
+    with pytest.raises(noise.NoiseError):
+        noise.settled_level([0.650, 0.652, 0.6539])
