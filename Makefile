@@ -5,7 +5,7 @@ QUADRANT := signoff/quadrant.toml
 CROSSINGS := fast_hot_low,typ_passives_wcs,typ_passives_bcs,slow_cold_passives_bcs
 CROSSING_BENCHES := startup balun ppf quadrant lo_driver core detector_settling
 
-.PHONY: all setup generated layout model chain test pytest signoff tables crossings mismatch-study clean
+.PHONY: all setup generated layout model chain test pytest signoff tables crossings band-edges trimmed-20 mismatch-study clean
 
 all: generated layout model
 
@@ -53,6 +53,16 @@ crossings:
 	mkdir -p build
 	signoff sim benches/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 		--samples 0 -j 4 --out build/crossings | tee build/crossings.txt
+
+# outside CI: the LO path at both band edges, every locked corner
+band-edges: layout
+	mkdir -p build
+	signoff sim benches/sweeps/sweeps.toml band_edges --samples 0 -j 2 --out build/band_edges | tee build/band_edges.txt
+
+# outside CI: the trimmed spacing over 20 mismatch seeds at slow_hot
+trimmed-20: layout model
+	mkdir -p build
+	signoff sim $(CONFIG) trimmed --corner slow_hot --samples 20 -j 4 --out build/trimmed20 | tee build/trimmed20.txt
 
 # outside CI: per-adder sigma with the mismatch draw on in one block at a time
 mismatch-study:

@@ -81,6 +81,23 @@ def trim_range(runner):
     print(f"step_min_deg = {steps.min():.4f}")
 
 
+BAND_EDGES = (18.75e9, 20.75e9)
+
+
+def band_edges(runner):
+    """Spacing and core-base swing at mid-scale codes at both LO band edges, 4 ns windows."""
+    for frequency in BAND_EDGES:
+        tag = f"{frequency / 1e9:g}".replace(".", "p")
+        plan = Plan([Segment((MID,) * 4, settle=1.25e-9, window=4e-9)])
+        window = plan.windows()[0]
+        waves = runner.run(f"band_{tag}", plan, LO_LINES, flo=frequency)
+        spacing = figures.octet_spacing(line_phases(waves, window, frequency))
+        tones = measure_tones(waves, LO_LINES, {"lo": frequency}, window)
+        swing = min(tones[name]["lo"].amplitude for name in LO_LINES)
+        print(f"lo_{tag}ghz_spacing_error_deg = {spacing.spacing_error_deg:.4f}")
+        print(f"lo_{tag}ghz_swing_min_mv = {1e3 * swing:.2f}")
+
+
 def crossing(sweep, product, cmp, name):
     """Product at which cmp switches in one DC sweep, and the comparator's sign there."""
     half = 0.5 * float(np.max(cmp) + np.min(cmp))
@@ -194,7 +211,13 @@ def trimmed(runner):
     calibrated(runner, chain=False)
 
 
-BENCHES = {"untrimmed": untrimmed, "trim_range": trim_range, "calibrated": calibrated, "trimmed": trimmed}
+BENCHES = {
+    "untrimmed": untrimmed,
+    "trim_range": trim_range,
+    "calibrated": calibrated,
+    "trimmed": trimmed,
+    "band_edges": band_edges,
+}
 
 
 def main(argv=None):
