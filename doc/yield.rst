@@ -1,0 +1,27 @@
+Calibration yield
+=================
+
+The calibration yield is the share of mismatch draws in which the FSM's search leaves every adder within 2 degrees. It is taken on the phase-domain model, because a transistor search costs minutes and the row asks for 500 draws. The `yield` bench builds the draws at each corner from transistor runs at that corner, so the model carries the spreads of the circuit as it is.
+
+Transistor runs
+---------------
+
+Each corner starts with three kinds of receiver runs (RF off, detector on, extracted quadrant):
+
+1. The comparator's threshold in each quadrant, from the same DC sweeps that the transistor search uses.
+2. One nominal run that steps all four codes through 6, 0 and 12 with swap low, then 6 with swap high. The gaps at the three codes give each 45-degree line's lag, step and bow, and the products at the three codes give each quadrant's product slope. The two readings at code 6 give the detector's offset and the skew that the swap leaves behind.
+3. Two mismatch runs (seeds 11 and 12) at code 6, one window with swap low and one with swap high. The kit's mismatch sections are switched on in a copy of the corner's header, with the seed set there.
+
+With swap low the product is P + K (x + s), and with swap high it is P - K (x + s), where x is the 0-to-45 gap less the 45-to-0 gap as the FFT measures it at the core bases, K is the product slope, P the offset after the multiplication and s the skew. So s = (m0 - m1) / 2K - x, and P is the mean of the two readings. Because x is measured at the core bases while the detector watches the driver taps, s also holds the phase difference between the tap and the core base of every line, which the search cannot see.
+
+Draws
+-----
+
+The gap deviations of the mismatch runs from the nominal run give the line sigma (each gap is the difference of two lines, so the gap's RMS is divided by the square root of two). The offsets and skews give their own RMS deviations. Every draw then moves each of the eight lines, each quadrant's offset and each quadrant's skew by a normal draw with those sigmas around the nominal values, from a fixed seed. Steps, bows and the detector slope stay nominal. The draws go through the FSM and the model in one ngspice run (`rodoc/cosim.py`), and each draw's residual is the model's worst adder error at the codes that the FSM kept.
+
+The bench also runs the Python form of the search (`rodoc/search.py`) on the model's comparator equation for every draw, and prints the share of draws in which the FSM kept the same codes. A difference there points at the FSM or at its timing against the detector filter, not at the circuit.
+
+What it leaves out
+------------------
+
+Two seeds give eight gap samples and four skew samples a corner, so each sigma is known to about 25%. The comparator's own mismatch offset is not drawn, because its threshold is taken once from the nominal sweeps. It cancels in the two passes like any offset after the multiplication, and matters only where a pass runs to the end of the range. Correlations between lines, such as a shared polyphase error, are not drawn, so every line is treated as independent.
