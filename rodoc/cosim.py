@@ -1,0 +1,441 @@
+"""The calibration FSM (rtl/calib_fsm.sv) against the phase-domain model, through d_cosim.
+
+One ngspice run holds a batch of FSM and model pairs. The FSMs run in one Icarus
+simulation under one d_cosim instance (a second ivlng instance in the same run crashes
+ngspice), each in a wrapper (benches/fsm/fsm_pair.sv) whose ports are at most 32 bits
+wide (ivlng stops in its step() on a wider port). One d_cosim instance takes about 400
+digital connections before ngspice fails while reading the deck, so a run holds at
+most MAX_PAIRS pairs. Each FSM drives its own model (model/rodoc_phase.va, compiled
+by make model) with its own parameters; each quadrant's twelve thermometer pins
+reach the model's code port through twelve equal resistors, so the port sees their
+average. Bridges and d_cosim have 10 ps delays (XSPICE's default is 1 ns) and the pins
+100 ps edges.
+
+The clock comes from a SPICE source through an adc_bridge, in one of two forms.
+clock="pulse" (the default) has 100 ps edges; ngspice then steps through each edge
+and restarts small after each of the source's breakpoints, about 27 timepoints a
+clock. clock="sine" is a 100 MHz sine about vlogic/2 with 2 ns steps at most: its
+edges cross the threshold where the pulse's do, but reach the FSM up to one step
+late (the bridge sees a crossing at the first timepoint past it), and a run costs a
+third of the CPU time. The fsm bench runs every case with both and compares them. A
+clock inside the Icarus top (always #5) was tried and refused: when ngspice rejects a
+timestep the Icarus shim reports a time reversal, since VVP cannot go back.
+
+The wrapper prints each pass's result, the times of det_en and done, and the codes
+on the cal pins at done; the deck measures each model's err, gain and code ports at
+the end. searches(sets, vlogic) returns one Search for each parameter set;
+expected(params) gives what the Python reference (rodoc.search) finds on the
+comparator's formula.
+"""
+
+import os
+import pathlib
+import re
+import subprocess
+import tempfile
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+
+from rodoc import search
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl" / "calib_fsm.sv"
+PAIR = ROOT / "benches" / "fsm" / "fsm_pair.sv"
+OSDI = ROOT / "build" / "model" / "rodoc_phase.osdi"
+
+MAX_PAIRS = 7
+CLOCK_NS = 10.0
+EDGE_NS = 0.1
+DECISION_CLOCKS = 8
+SETTLE_CLOCKS = 512  # the RTL's default
+RESET_NS = 15.0
+BIAS_NS = 20.0
+START_NS = 30.0
+PRF_DBM = -30.0
+LO_SWING = 8.0
+CLOCKS = ("pulse", "sine")
+MAX_STEP_NS = {"pulse": 10.0, "sine": 2.0}
+
+# the model's parameters and their defaults (model/rodoc_phase.va; tests/test_cosim.py compares)
+DEFAULTS = {
+    "vlogic": 1.2,
+    "codes": 12.0,
+    **{f"lag{k}": 0.0 for k in range(4)},
+    **{f"step{k}": 1.0 for k in range(4)},
+    **{f"bow{k}": 0.0 for k in range(4)},
+    **{f"zero{k}": 0.0 for k in (0, 2, 4, 6)},
+    "det_gain": 5e-3,
+    **{f"offset{k}": 0.0 for k in range(4)},
+    **{f"skew{k}": 0.0 for k in range(4)},
+    "det_tau": 10e-9,
+    "cmp_width": 0.2e-3,
+    "cg0": -3.0,
+    "swing_ref": 8.0,
+    "swing_knee": 3.0,
+    "psat_dbm": -5.0,
+}
+
+
+class CosimError(Exception):
+    """A run failed, or its output could not be read."""
+
+
+@dataclass
+class Drive:
+    """How one pair is driven: start and bias_ok as (time in ns, level) steps, cmp stuck or from the model."""
+
+    start: list = field(default_factory=lambda: [(0.0, 0), (START_NS, 1), (START_NS + 100.0, 0)])
+    bias_ok: list = field(default_factory=lambda: [(0.0, 0), (BIAS_NS, 1)])
+    cmp: int | None = None  # 0 or 1: the FSM's cmp from a fixed level instead of the model
+
+
+@dataclass
+class Search:
+    """What one pair did: from the wrapper's reports, and the model's ports at the end."""
+
+    codes: list  # kept code of each quadrant, counted on its cal pins at done
+    first: list  # result of each quadrant's first pass (swap low)
+    second: list  # and of its second pass (swap high)
+    range_end: list  # the FSM's range_end pins at done, quadrant 0 first
+    err_deg: float  # the model's worst-adder spacing error at the end
+    gain_db: float
+    port_codes: list  # 12 * V(code port) / vlogic at the end
+    det_en_ns: float  # det_en's last rise
+    done_ns: float  # done's last rise
+    det_en_rises: int = 1
+
+
+# ---- the reference on the comparator's formula
+
+
+def _params(params):
+    unknown = sorted(set(params) - set(DEFAULTS))
+    if unknown:
+        raise CosimError(f"unknown model parameters {', '.join(unknown)}")
+    return {**DEFAULTS, **params}
+
+
+def lag(params, k, code):
+    p = _params(params)
+    x = code - p["codes"] / 2
+    return p[f"lag{k}"] + p[f"step{k}"] * x + p[f"bow{k}"] * x * x
+
+
+def gaps(params, k, code):
+    """(gap_low, gap_high) of adder k at a code, degrees."""
+    p = _params(params)
+    line = lag(p, k, code)
+    return line - p[f"zero{2 * k}"], p[f"zero{(2 * k + 2) % 8}"] - line
+
+
+def target(params, k, code, swap):
+    """The comparator's input once settled (V): det_gain*s*(gap_high - gap_low + skew_k) + offset_k."""
+    p = _params(params)
+    low, high = gaps(p, k, code)
+    s = -1.0 if swap else 1.0
+    return p["det_gain"] * s * (high - low + p[f"skew{k}"]) + p[f"offset{k}"]
+
+
+def decide(params):
+    """rodoc.search's decide() for the model's comparator: cmp is 1 while the target is above 0."""
+
+    def answers(codes, swap):
+        return [int(target(params, k, code, swap) > 0) for k, code in enumerate(codes)]
+
+    return answers
+
+
+def expected(params, cmp=None):
+    """The reference's results (one rodoc.search.Result a quadrant), on the formula or with cmp stuck."""
+    if cmp is None:
+        return search.search(decide(params))
+    return search.search(lambda codes, swap: [int(cmp)] * len(codes))
+
+
+def model_err(params, codes):
+    """The model's err port at these codes: the worst adder's signed gap error (deg)."""
+    worst = 0.0
+    for k, code in enumerate(codes):
+        low, high = gaps(params, k, code)
+        error = low if abs(low) >= abs(high) else high
+        if abs(error) > abs(worst):
+            worst = error
+    return worst
+
+
+def margin(params):
+    """Least |target| over every code, quadrant and swap (V): how far any decision is from the threshold."""
+    return min(abs(target(params, k, c, s)) for k in range(4) for c in range(search.CODES) for s in (0, 1))
+
+
+# ---- the deck and the Icarus top
+
+
+def _pwl(steps, vlogic):
+    points, previous = [], None
+    for t, level in steps:
+        v = f"{level * vlogic:.6g}"
+        if previous is None:
+            points.append(f"{t:.6g}n {v}")
+        else:
+            points += [f"{t:.6g}n {previous}", f"{t + EDGE_NS:.6g}n {v}"]
+        previous = v
+    return "pwl(" + " ".join(points) + ")"
+
+
+def stop_ns(drives, settle_clocks):
+    """A little after the last pair can be done: its last start or bias_ok edge, settling, lead and 32 decisions."""
+    last = max(max(t for t, _ in d.start + d.bias_ok) for d in drives)
+    clocks = settle_clocks + 4 + DECISION_CLOCKS * (1 + 4 * 2 * search.DECISIONS) + 4
+    return last + clocks * CLOCK_NS + 20.0
+
+
+def pins(i):
+    """Analog nodes of pair i's outputs in d_cosim's order: low[31:0] = cal[31:0], then
+    high[19:0] = {det_en, swap, sel[1:0], cal[47:32]}, each MSB first."""
+    cal = [f"c{i}_{b // 12}_{b % 12}" for b in range(48)]
+    return cal[31::-1] + [f"den{i}", f"swap{i}", f"sel1_{i}", f"sel0_{i}"] + cal[47:31:-1]
+
+
+def deck(sets, drives, vlogic, vvp, settle_clocks, clock="pulse"):
+    n = len(sets)
+    stop = stop_ns(drives, settle_clocks)
+    lines = [f"* {n} calibration FSMs against the phase-domain model, d_cosim with Icarus ({clock} clock)"]
+    if clock == "pulse":
+        high = CLOCK_NS / 2 - EDGE_NS
+        lines.append(f"vclk clk 0 pulse(0 {vlogic:.6g} {CLOCK_NS / 2:.6g}n {EDGE_NS}n {EDGE_NS}n {high:.6g}n {CLOCK_NS:.6g}n)")
+    else:
+        # from 0 V, through vlogic/2 where the pulse is half way up or down its edges
+        lines.append(f"vclk clk 0 sin({vlogic / 2:.6g} {vlogic / 2:.6g} {1e3 / CLOCK_NS:.6g}meg {CLOCK_NS / 4 + EDGE_NS / 2:.6g}n 0 -90)")
+    lines += [
+        f"vrst rst_n 0 {_pwl([(0.0, 0), (RESET_NS, 1)], vlogic)}",
+        f"vprf prf 0 {PRF_DBM}",
+        f"vswing lo_swing 0 {LO_SWING}",
+        f".model to_logic adc_bridge in_low={vlogic / 2:.6g} in_high={vlogic / 2:.6g} rise_delay=10p fall_delay=10p",
+        f".model to_pins dac_bridge out_low=0 out_high={vlogic:.6g} out_undef={vlogic / 2:.6g} t_rise=100p t_fall=100p",
+    ]
+    # start and bias_ok sources, one for each distinct waveform
+    sources = {}
+
+    def source(kind, steps):
+        key = (kind, tuple(steps))
+        if key not in sources:
+            sources[key] = f"{kind}{len(sources)}"
+            lines.append(f"v{sources[key]} {sources[key]} 0 {_pwl(steps, vlogic)}")
+        return sources[key]
+
+    # the top's inputs: [clk,] rst_n, then each pair's start, bias_ok, cmp. A bridge a pair: one
+    # bridge with every pin stops ngspice with a floating-point exception.
+    head = ["clk", "rst_n"]
+    lines.append(f"actl [{' '.join(head)}] [{' '.join('d_' + x for x in head)}] to_logic")
+    digital_in, digital_out = ["d_" + x for x in head], []
+    for i, d in enumerate(drives):
+        if d.cmp is None:
+            cmp = f"cmp{i}"
+        else:
+            cmp = f"cmpfix{i}"
+            lines.append(f"v{cmp} {cmp} 0 {int(d.cmp) * vlogic:.6g}")
+        ins = [f"d_st{i}", f"d_bo{i}", f"d_cmp{i}"]
+        lines.append(f"ain{i} [{source('st', d.start)} {source('bo', d.bias_ok)} {cmp}] [{' '.join(ins)}] to_logic")
+        outs = [f"d_{pin}" for pin in pins(i)]
+        lines.append(f"aout{i} [{' '.join(outs)}]\n+ [{' '.join(pins(i))}] to_pins")
+        digital_in += ins
+        digital_out += outs
+    lines.append(f"afsm [{' '.join(digital_in)}]\n+ [{' '.join(digital_out)}] null fsm")
+    lines.append(f'.model fsm d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p')
+
+    for i, params in enumerate(sets):
+        for q in range(4):
+            for b in range(12):
+                lines.append(f"r{i}_{q}_{b} c{i}_{q}_{b} k{i}_{q} 12k")
+        codes = " ".join(f"k{i}_{q}" for q in range(4))
+        lines.append(f"nm{i} {codes} sel0_{i} sel1_{i} swap{i} den{i} prf lo_swing cmp{i} err{i} gain{i} phase{i}")
+        values = {**params, "vlogic": vlogic}
+        _params(values)
+        lines.append(f".model phase{i} rodoc_phase " + " ".join(f"{k}={v:.10g}" for k, v in values.items()))
+
+    measured = []
+    for i in range(n):
+        measured += [(f"err{i}", f"v(err{i})"), (f"gain{i}", f"v(gain{i})")]
+        measured += [(f"port{i}_{q}", f"v(k{i}_{q})") for q in range(4)]
+    lines += [f".tran 1n {stop:.6g}n 0 {MAX_STEP_NS[clock]:g}n", ".control", "run"]
+    lines += [f"meas tran {name} find {vector} at={stop - 1:.6g}n" for name, vector in measured]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def top(n, settle_clocks=SETTLE_CLOCKS):
+    """Verilog of the d_cosim top: n FSM pairs, every input port declared before every output."""
+    ports = ["input logic clk", "input logic rst_n"]
+    ports += [f"input logic {pin}{i}" for i in range(n) for pin in ("start", "bias_ok", "cmp")]
+    ports += [f"output logic [{w - 1}:0] {half}{i}" for i in range(n) for half, w in (("low", 32), ("high", 20))]
+    body = [
+        f"    fsm_pair #(.ID({i}), .SETTLE_CLOCKS({settle_clocks})) p{i} (.clk(clk), .rst_n(rst_n), "
+        f".start(start{i}), .bias_ok(bias_ok{i}), .cmp(cmp{i}), .low(low{i}), .high(high{i}));"
+        for i in range(n)
+    ]
+    return "\n".join(
+        ["// written by rodoc/cosim.py", "`timescale 1ns/1ps", "module fsm_top (", "    " + ",\n    ".join(ports), ");"]
+        + body
+        + ["endmodule", ""]
+    )
+
+
+# ---- reading a run
+
+
+# not anchored at the line's start: ngspice's progress lines may share a line with them
+DET_EN = re.compile(r"\bfsm (\d+) det_en (\S+)\s*$", re.M)
+PASS = re.compile(r"\bfsm (\d+) pass quadrant (\d) swap (\d) code (\d+) at (\S+)\s*$", re.M)
+DONE = re.compile(r"\bfsm (\d+) done (\S+) range_end ([01xz]{4}) cal (\S{12}) (\S{12}) (\S{12}) (\S{12})\s*$", re.M)
+MEASURE = re.compile(r"^(err|gain|port)(\d+)(?:_(\d))?\s*=\s*(\S+)", re.M)
+
+
+def thermometer_code(bits):
+    """Code from twelve cal pins printed MSB (bit 11) first; refuses a pattern that is not a thermometer."""
+    code = bits.count("1")
+    if bits != "0" * (12 - code) + "1" * code:
+        raise CosimError(f"cal pins {bits} are not a thermometer code")
+    return code
+
+
+def read(log, n, vlogic):
+    """The searches of n pairs from a run's output; refuses a missing, incomplete or garbled report."""
+    det_en, rises, done, passes, measures = {}, {}, {}, {}, {}
+    for m in DET_EN.finditer(log):
+        det_en[int(m[1])] = float(m[2])
+        rises[int(m[1])] = rises.get(int(m[1]), 0) + 1
+    for m in PASS.finditer(log):
+        i, code = int(m[1]), int(m[4])
+        if code > search.TOP:
+            raise CosimError(f"pair {i}: pass code {code} out of range")
+        passes.setdefault(i, []).append((float(m[5]), int(m[2]), int(m[3]), code))
+    for m in DONE.finditer(log):
+        if not set(m[3]) <= {"0", "1"}:
+            raise CosimError(f"pair {m[1]}: range_end {m[3]} is not known")
+        codes = [thermometer_code(m[7 - q]) for q in range(4)]  # printed quadrant 3 first
+        done[int(m[1])] = (float(m[2]), codes, [m[3][3 - q] == "1" for q in range(4)])
+    for m in MEASURE.finditer(log):
+        try:
+            value = float(m[4])
+        except ValueError:
+            raise CosimError(f"measure {m[0]!r} is not a number") from None
+        measures.setdefault(int(m[2]), {})[(m[1], None if m[3] is None else int(m[3]))] = value
+
+    results = []
+    for i in range(n):
+        if i not in det_en:
+            raise CosimError(f"pair {i}: det_en never rose")
+        if i not in done:
+            raise CosimError(f"pair {i}: done never rose")
+        at_done, codes, flags = done[i]
+        # the last search's eight passes: those between det_en's last rise and done
+        mine = sorted(p for p in passes.get(i, []) if det_en[i] <= p[0] <= at_done)
+        order = [(q, s) for _, q, s, _ in mine]
+        if order != [(q, s) for q in range(4) for s in (0, 1)]:
+            raise CosimError(f"pair {i}: passes {order} are not two for each quadrant in turn")
+        values = measures.get(i, {})
+        keys = [("err", None), ("gain", None)] + [("port", q) for q in range(4)]
+        missing = [k for k in keys if k not in values]
+        if missing:
+            raise CosimError(f"pair {i}: no measure of {missing}")
+        results.append(
+            Search(
+                codes=codes,
+                first=[c for _, _, s, c in mine if s == 0],
+                second=[c for _, _, s, c in mine if s == 1],
+                range_end=flags,
+                err_deg=values[("err", None)],
+                gain_db=values[("gain", None)],
+                port_codes=[12 * values[("port", q)] / vlogic for q in range(4)],
+                det_en_ns=det_en[i],
+                done_ns=at_done,
+                det_en_rises=rises[i],
+            )
+        )
+    return results
+
+
+# ---- running
+
+
+def _run(command, **options):
+    return subprocess.run(command, capture_output=True, text=True, **options)
+
+
+def compile_fsm(folder, n, settle_clocks=SETTLE_CLOCKS):
+    folder = pathlib.Path(folder)
+    source = folder / f"fsm_top_{n}_{settle_clocks}.sv"
+    source.write_text(top(n, settle_clocks))
+    vvp = source.with_suffix(".vvp")
+    process = _run(["iverilog", "-g2012", "-s", "fsm_top", "-o", str(vvp), str(source), str(PAIR), str(RTL)])
+    if process.returncode != 0:
+        raise CosimError(f"iverilog failed:\n{process.stdout}{process.stderr}")
+    return vvp
+
+
+def spiceinit(osdi=OSDI):
+    if not pathlib.Path(osdi).is_file():
+        raise CosimError(f"{osdi}: no such file (make model)")
+    return f"set num_threads=1\nosdi {osdi}\n"
+
+
+def run_batch(sets, drives, vlogic, folder, name, settle_clocks=SETTLE_CLOCKS, clock="pulse"):
+    """One ngspice run of up to MAX_PAIRS pairs; returns their Searches."""
+    if not 0 < len(sets) <= MAX_PAIRS:
+        raise ValueError(f"{len(sets)} pairs in one run; 1 to {MAX_PAIRS}")
+    if clock not in CLOCKS:
+        raise ValueError(f"clock {clock!r}, not one of {CLOCKS}")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    vvp = compile_fsm(folder, len(sets), settle_clocks)
+    path = folder / f"{name}.sp"
+    path.write_text(deck(sets, drives, vlogic, vvp.name, settle_clocks, clock))
+    process = _run(["ngspice", "-b", path.name], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    log = process.stdout + process.stderr
+    (folder / f"{name}.log").write_text(log)
+    failed = process.returncode != 0 or re.search(r"simulation\(s\) aborted|Timestep too small|^Error", log, re.M)
+    if failed:
+        raise CosimError(f"ngspice failed on {path} (exit {process.returncode}), see {folder / (name + '.log')}")
+    return read(log, len(sets), vlogic)
+
+
+def searches(sets, vlogic, folder=None, drives=None, batch=MAX_PAIRS, settle_clocks=SETTLE_CLOCKS,
+             clock="pulse", jobs=1, name="cosim"):
+    """Runs the FSM's search on each parameter set through the model; returns one Search a set.
+
+    sets: dicts of the model's parameters (vlogic comes from the argument). drives: one Drive a set,
+    or None for a plain start. Sets run 'batch' at a time (at most MAX_PAIRS), one ngspice run a
+    batch, 'jobs' runs at once. settle_clocks overrides the FSM's settling count (a shorter count
+    shortens every run). clock: "pulse" or "sine" (see the module's text).
+    """
+    sets = list(sets)
+    drives = list(drives) if drives is not None else [Drive() for _ in sets]
+    if len(drives) != len(sets):
+        raise ValueError(f"{len(drives)} drives for {len(sets)} sets")
+    batch = min(batch, MAX_PAIRS)
+    folder = pathlib.Path(folder) if folder is not None else pathlib.Path(tempfile.mkdtemp(prefix="cosim_"))
+    chunks = [(start, min(start + batch, len(sets))) for start in range(0, len(sets), batch)]
+
+    def one(index):
+        a, b = chunks[index]
+        return run_batch(sets[a:b], drives[a:b], vlogic, folder, f"{name}_{index}", settle_clocks, clock)
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        parts = list(pool.map(one, range(len(chunks))))
+    return [result for part in parts for result in part]
+
+
+def cpu_seconds():
+    """CPU time of this process and its finished children, in seconds."""
+    t = os.times()
+    return t.user + t.system + t.children_user + t.children_system
+
+
+def timed(function, *args, **kwargs):
+    """(result, CPU seconds, wall seconds) of a call."""
+    cpu, wall = cpu_seconds(), time.monotonic()
+    result = function(*args, **kwargs)
+    return result, cpu_seconds() - cpu, time.monotonic() - wall
