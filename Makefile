@@ -60,3 +60,14 @@ mismatch-study:
 
 clean:
 	rm -rf build
+
+# the calibration FSM: its bench against the model (d_cosim), its reset test, the stock OpenROAD flow
+.PHONY: fsm fsm-reset flow
+fsm: model
+	$(PYTHON) -m rodoc.fsm
+
+fsm-reset:
+	$(PYTHON) -m rodoc.fsm_reset
+
+flow:
+	$(PYTHON) -m rodoc.flow

@@ -28,6 +28,7 @@ expected(params) gives what the Python reference (rodoc.search) finds on the
 comparator's formula.
 """
 
+import math
 import os
 import pathlib
 import re
@@ -286,9 +287,9 @@ def top(n, settle_clocks=SETTLE_CLOCKS):
 
 
 # not anchored at the line's start: ngspice's progress lines may share a line with them
-DET_EN = re.compile(r"\bfsm (\d+) det_en (\S+)\s*$", re.M)
-PASS = re.compile(r"\bfsm (\d+) pass quadrant (\d) swap (\d) code (\d+) at (\S+)\s*$", re.M)
-DONE = re.compile(r"\bfsm (\d+) done (\S+) range_end ([01xz]{4}) cal (\S{12}) (\S{12}) (\S{12}) (\S{12})\s*$", re.M)
+DET_EN = re.compile(r"(?<![A-Za-z_])fsm (\d+) det_en (\S+)\s*$", re.M)
+PASS = re.compile(r"(?<![A-Za-z_])fsm (\d+) pass quadrant (\d) swap (\d) code (\d+) at (\S+)\s*$", re.M)
+DONE = re.compile(r"(?<![A-Za-z_])fsm (\d+) done (\S+) range_end ([01xz]{4}) cal (\S{12}) (\S{12}) (\S{12}) (\S{12})\s*$", re.M)
 MEASURE = re.compile(r"^(err|gain|port)(\d+)(?:_(\d))?\s*=\s*(\S+)", re.M)
 
 
@@ -300,8 +301,11 @@ def thermometer_code(bits):
     return code
 
 
-def read(log, n, vlogic):
-    """The searches of n pairs from a run's output; refuses a missing, incomplete or garbled report."""
+def read(log, n, vlogic, measured=True):
+    """The searches of n pairs from a run's output; refuses a missing, incomplete or garbled report.
+
+    measured=False reads the wrapper's reports alone (an Icarus run without ngspice): err, gain
+    and the code ports are then NaN."""
     det_en, rises, done, passes, measures = {}, {}, {}, {}, {}
     for m in DET_EN.finditer(log):
         det_en[int(m[1])] = float(m[2])
@@ -335,8 +339,8 @@ def read(log, n, vlogic):
         order = [(q, s) for _, q, s, _ in mine]
         if order != [(q, s) for q in range(4) for s in (0, 1)]:
             raise CosimError(f"pair {i}: passes {order} are not two for each quadrant in turn")
-        values = measures.get(i, {})
         keys = [("err", None), ("gain", None)] + [("port", q) for q in range(4)]
+        values = measures.get(i, {}) if measured else {k: math.nan for k in keys}
         missing = [k for k in keys if k not in values]
         if missing:
             raise CosimError(f"pair {i}: no measure of {missing}")
