@@ -380,6 +380,13 @@ def compile_fsm(folder, n, settle_clocks=SETTLE_CLOCKS):
 
 
 def spiceinit(osdi=OSDI):
+    """The run folder's .spiceinit: signoff's own (SPICE_USERINIT_DIR, from [spice] osdi) where it loads
+    the model, else one that loads build/model/rodoc_phase.osdi. ngspice reads the folder's file alone."""
+    folder = os.environ.get("SPICE_USERINIT_DIR")
+    if folder and (pathlib.Path(folder) / ".spiceinit").is_file():
+        text = (pathlib.Path(folder) / ".spiceinit").read_text()
+        if re.search(r"^osdi .*rodoc_phase\.osdi", text, re.M):
+            return text
     if not pathlib.Path(osdi).is_file():
         raise CosimError(f"{osdi}: no such file (make model)")
     return f"set num_threads=1\nosdi {osdi}\n"

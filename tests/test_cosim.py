@@ -148,3 +148,15 @@ def test_deck_has_one_cosim_instance_and_a_model_per_set():
 def test_batches_are_limited():
     with pytest.raises(ValueError):
         cosim.run_batch([{}] * (cosim.MAX_PAIRS + 1), [cosim.Drive()] * (cosim.MAX_PAIRS + 1), 1.2, "/nonexistent", "x")
+
+
+def test_spiceinit_takes_signoffs_own(tmp_path, monkeypatch):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nosdi '/x/build/model/rodoc_phase.osdi'\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    assert "/x/build/model/rodoc_phase.osdi" in cosim.spiceinit()
+
+
+def test_spiceinit_without_the_model_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    with pytest.raises(CosimError, match="make model"):
+        cosim.spiceinit(tmp_path / "missing.osdi")
