@@ -76,8 +76,8 @@ if {{[info exists ::clock_tree_built] && $::clock_tree_built}} {{
 }}
 set_timing_derate -early {1 - DERATE:.2f}
 set_timing_derate -late {1 + DERATE:.2f}
-# start comes from the host's logic on this clock; rst_n, bias_ok and cmp are asynchronous and
-# synchronised (rst_n through the flops' recovery and removal checks)
+# start, bias_ok and cmp are asynchronous and synchronised in two stages, rst_n is asynchronous
+# (timed through the flops' recovery and removal checks); all get a bounded delay
 set_input_delay {IO_DELAY_NS:g} -clock clk [delete_from_list [all_inputs] [get_ports clk]]
 set_output_delay {IO_DELAY_NS:g} -clock clk [all_outputs]
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [delete_from_list [all_inputs] [get_ports clk]]

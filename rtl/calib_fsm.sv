@@ -10,7 +10,7 @@ module calib_fsm #(
 ) (
     input  logic        clk,
     input  logic        rst_n,           // asynchronous, active low
-    input  logic        start,           // a rising edge asks for a search
+    input  logic        start,           // a rising edge asks for a search; asynchronous
     input  logic        bias_ok,         // from the bias block, asynchronous
     input  logic        cmp,             // from the detector's comparator, asynchronous
     output logic [47:0] cal,             // cal[12*q+b] is high when code_q > b
@@ -36,18 +36,22 @@ module calib_fsm #(
     endfunction
 
     // two-stage synchronisers of the asynchronous inputs
-    logic cmp_meta, cmp_sync, bias_meta, bias_sync;
+    logic cmp_meta, cmp_sync, bias_meta, bias_sync, start_meta, start_sync;
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             cmp_meta <= 1'b0;
             cmp_sync <= 1'b0;
             bias_meta <= 1'b0;
             bias_sync <= 1'b0;
+            start_meta <= 1'b0;
+            start_sync <= 1'b0;
         end else begin
             cmp_meta <= cmp;
             cmp_sync <= cmp_meta;
             bias_meta <= bias_ok;
             bias_sync <= bias_meta;
+            start_meta <= start;
+            start_sync <= start_meta;
         end
 
     // bias_ok must stay high SETTLE_CLOCKS clocks; a fall starts the count again
@@ -97,8 +101,8 @@ module calib_fsm #(
             done <= 1'b0;
             range_end <= 4'd0;
         end else begin
-            start_seen <= start;
-            if (start && !start_seen)
+            start_seen <= start_sync;
+            if (start_sync && !start_seen)
                 request <= 1'b1;
 
             case (state)
