@@ -368,9 +368,10 @@ def _run(command, **options):
     return subprocess.run(command, capture_output=True, text=True, **options)
 
 
-def compile_fsm(folder, n, settle_clocks=SETTLE_CLOCKS):
+def compile_fsm(folder, n, settle_clocks=SETTLE_CLOCKS, name="fsm"):
+    """The Icarus top of n pairs, compiled to folder/NAME_top.vvp (a file a run: runs go side by side)."""
     folder = pathlib.Path(folder)
-    source = folder / f"fsm_top_{n}_{settle_clocks}.sv"
+    source = folder / f"{name}_top.sv"
     source.write_text(top(n, settle_clocks))
     vvp = source.with_suffix(".vvp")
     process = _run(["iverilog", "-g2012", "-s", "fsm_top", "-o", str(vvp), str(source), str(PAIR), str(RTL)])
@@ -401,13 +402,15 @@ def run_batch(sets, drives, vlogic, folder, name, settle_clocks=SETTLE_CLOCKS, c
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
-    vvp = compile_fsm(folder, len(sets), settle_clocks)
+    vvp = compile_fsm(folder, len(sets), settle_clocks, name)
     path = folder / f"{name}.sp"
     path.write_text(deck(sets, drives, vlogic, vvp.name, settle_clocks, clock))
     process = _run(["ngspice", "-b", path.name], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"))
     log = process.stdout + process.stderr
     (folder / f"{name}.log").write_text(log)
-    failed = process.returncode != 0 or re.search(r"simulation\(s\) aborted|Timestep too small|^Error", log, re.M)
+    # a top that Icarus cannot load leaves ngspice running with d_cosim's port counts mismatched
+    failures = r"simulation\(s\) aborted|Timestep too small|^Error|mismatched XSPICE/co-simulator"
+    failed = process.returncode != 0 or re.search(failures, log, re.M)
     if failed:
         raise CosimError(f"ngspice failed on {path} (exit {process.returncode}), see {folder / (name + '.log')}")
     return read(log, len(sets), vlogic)

@@ -160,3 +160,9 @@ def test_spiceinit_without_the_model_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     with pytest.raises(CosimError, match="make model"):
         cosim.spiceinit(tmp_path / "missing.osdi")
+
+
+def test_each_run_compiles_its_own_top(tmp_path):
+    first = cosim.compile_fsm(tmp_path, 1, 16, "run_0")
+    second = cosim.compile_fsm(tmp_path, 1, 16, "run_1")
+    assert first != second and first.is_file() and second.is_file()
