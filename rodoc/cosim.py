@@ -25,14 +25,18 @@ The wrapper prints each pass's result, the times of det_en and done, and the cod
 on the cal pins at done; the deck measures each model's err, gain and code ports at
 the end. searches(sets, vlogic) returns one Search for each parameter set;
 expected(params) gives what the Python reference (rodoc.search) finds on the
-comparator's formula.
+comparator's formula. python3 -m rodoc.cosim [N] [--clock C] [--jobs J] prints the CPU
+and wall time of N searches on random parameter sets.
 """
 
+import argparse
 import math
 import os
 import pathlib
+import random
 import re
 import subprocess
+import sys
 import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -453,3 +457,52 @@ def timed(function, *args, **kwargs):
     cpu, wall = cpu_seconds(), time.monotonic()
     result = function(*args, **kwargs)
     return result, cpu_seconds() - cpu, time.monotonic() - wall
+
+
+# ---- what a batch of searches costs (python3 -m rodoc.cosim [N] [--clock sine] [--jobs 4])
+
+
+def random_sets(count, seed=7):
+    """Model parameter sets like a mismatch draw: lags, steps, bows, offsets, skews and 0-degree lags."""
+    rng = random.Random(seed)
+    sets = []
+    for _ in range(count):
+        params = {}
+        for k in range(4):
+            params[f"lag{k}"] = rng.gauss(0, 1.6)
+            params[f"step{k}"] = rng.uniform(0.9, 1.2)
+            params[f"bow{k}"] = rng.gauss(0, 0.01)
+            params[f"offset{k}"] = rng.gauss(0, 3e-3)
+            params[f"skew{k}"] = rng.gauss(0, 0.5)
+        for z in (0, 2, 4, 6):
+            params[f"zero{z}"] = rng.gauss(0, 1)
+        sets.append(params)
+    return sets
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="CPU and wall time of N searches through the model")
+    parser.add_argument("count", nargs="?", type=int, default=500)
+    parser.add_argument("--clock", choices=CLOCKS, default="sine")
+    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--settle", type=int, default=16, help="the FSM's settling count for these runs")
+    parser.add_argument("--vlogic", type=float, default=1.2)
+    parser.add_argument("--folder", default="build/cosim_cost")
+    args = parser.parse_args(argv)
+    sets = random_sets(args.count)
+    results, cpu, wall = timed(
+        searches, sets, args.vlogic, folder=args.folder, settle_clocks=args.settle, clock=args.clock, jobs=args.jobs
+    )
+    differ = [
+        s for s, r in zip(sets, results) if [x.code for x in expected(s)] != r.codes
+    ]
+    near = sum(margin(s) < 1e-3 for s in differ)
+    print(f"# {args.count} searches, {args.clock} clock, settling {args.settle} clocks, {args.jobs} runs at once")
+    print(f"# kept codes other than the formula's: {len(differ)}, of which {near} with a decision within 1 mV")
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"wall_s = {wall:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
