@@ -199,5 +199,5 @@ with ``--jobs 4``. The same draw with the pulse clock took 219 to 229 CPU-s
 (commit 040b561). In every run, 10 of the 500 searches kept a code other than
 the formula's, each a set with a decision within 1 mV of the threshold, where
 the model's filter and comparator width decide. With the RTL's settling count
-of 512 clocks a run simulates 8.2 us instead of 2.9 us and costs about 2.5 times
+of 512 clocks a run simulates 8.2 us instead of 2.9 us and costs about three times
 as much, which the fsm bench pays and a yield run need not.
