@@ -110,8 +110,8 @@ top), each with its own model. Each quadrant's twelve cal pins reach the
 model's code port through twelve equal 12 kOhm resistors. Bridges and d_cosim
 have 10 ps delays, the pins 100 ps edges. The clock is a SPICE source through
 an adc_bridge: ``clock="pulse"`` (100 ps edges) or ``clock="sine"`` (a 100 MHz
-sine, at most 2 ns steps, so each edge reaches the FSM up to 2 ns late, for a
-third of the CPU time). The bench runs every case with both clocks and judges
+sine, at most 2 ns steps, so each edge reaches the FSM up to 2 ns late, for
+about 40% of the CPU time). The bench runs every case with both clocks and judges
 each against ``rodoc.search`` applied to the comparator's formula
 (``rodoc.cosim.target``). Cases: a start during a supply ramp (bias_ok up,
 down, up again: det_en must wait the full count from the last rise), cmp stuck
@@ -196,7 +196,8 @@ The cost of 500 searches is ``python3 -m rodoc.cosim 500 --clock sine``
 (random model parameters, settling count 16 clocks, seven pairs a run) on commit
 0612d4f: 94.5 CPU-s and 97 s wall one run at a time, 92 CPU-s and 24 s wall
 with ``--jobs 4``. The same draw with the pulse clock took 219 to 229 CPU-s
-(commit 040b561). In every run, 10 of the 500 searches kept a code other than
+(commit 040b561). ``cosim.search_many(sets, vlogic, folder)``, which
+``rodoc/calibration_yield.py`` calls, runs with these settings. In every run, 10 of the 500 searches kept a code other than
 the formula's, each a set with a decision within 1 mV of the threshold, where
 the model's filter and comparator width decide. With the RTL's settling count
 of 512 clocks a run simulates 8.2 us instead of 2.9 us and costs about three times

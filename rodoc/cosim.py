@@ -16,8 +16,8 @@ clock="pulse" (the default) has 100 ps edges; ngspice then steps through each ed
 and restarts small after each of the source's breakpoints, about 27 timepoints a
 clock. clock="sine" is a 100 MHz sine about vlogic/2 with 2 ns steps at most: its
 edges cross the threshold where the pulse's do, but reach the FSM up to one step
-late (the bridge sees a crossing at the first timepoint past it), and a run costs a
-third of the CPU time. The fsm bench runs every case with both and compares them. A
+late (the bridge sees a crossing at the first timepoint past it), and a run costs
+about 40% of the CPU time. The fsm bench runs every case with both and compares them. A
 clock inside the Icarus top (always #5) was tried and refused: when ngspice rejects a
 timestep the Icarus shim reports a time reversal, since VVP cannot go back.
 
@@ -109,6 +109,11 @@ class Search:
     det_en_ns: float  # det_en's last rise
     done_ns: float  # done's last rise
     det_en_rises: int = 1
+
+    @property
+    def err(self):
+        """The model's err at the end (deg), as rodoc.calibration_yield reads it."""
+        return self.err_deg
 
 
 # ---- the reference on the comparator's formula
@@ -444,6 +449,13 @@ def searches(sets, vlogic, folder=None, drives=None, batch=MAX_PAIRS, settle_clo
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         parts = list(pool.map(one, range(len(chunks))))
     return [result for part in parts for result in part]
+
+
+def search_many(sets, vlogic, folder=None, clock="sine", settle_clocks=16, jobs=1):
+    """searches() set up for many draws (rodoc.calibration_yield): the sine clock (about 40% of the
+    pulse clock's CPU time, same results in the fsm bench) and a settling count of 16 clocks (a run
+    simulates 2.9 us instead of 8.2 us). 500 searches took about 95 CPU-s (doc/logic.rst)."""
+    return searches(sets, vlogic, folder=folder, clock=clock, settle_clocks=settle_clocks, jobs=jobs, name="draws")
 
 
 def cpu_seconds():

@@ -166,3 +166,8 @@ def test_each_run_compiles_its_own_top(tmp_path):
     first = cosim.compile_fsm(tmp_path, 1, 16, "run_0")
     second = cosim.compile_fsm(tmp_path, 1, 16, "run_1")
     assert first != second and first.is_file() and second.is_file()
+
+
+def test_err_reads_as_the_yield_bench_asks():
+    (result,) = read(PASSES + MEASURES, 1, 1.2)
+    assert result.err == result.err_deg == pytest.approx(0.4)
