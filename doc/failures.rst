@@ -256,3 +256,40 @@ outputs carry 14 to 25 fF of wiring where the schematic estimated 4 fF, and the
 inputs 12 to 28 fF. The p and n sides of each output also differ by 5 to 8 fF.
 At slow_hot the drivers then see about 40 mV and limit to 0.81 of I*R. The
 output trunks must be shortened and balanced when the quadrant is redrawn.
+
+Two Icarus engines in one ngspice run
+-------------------------------------
+A second d_cosim instance running Icarus crashed ngspice, because ngspice runs
+one libvvp engine at a time. Every FSM of a co-simulation run now sits in one
+Icarus top that ``rodoc/cosim.py`` writes, under one d_cosim instance.
+
+Ports and connections that ivlng does not take
+----------------------------------------------
+An Icarus port wider than 32 bits hung ivlng in its step, an instance with
+more than about 400 digital connections stopped ngspice while it read the
+deck, and one bridge carrying every pin stopped it with a floating-point
+exception. The wrapper splits the pins into ports of at most 32 bits, a run
+holds at most seven FSMs, and each FSM has its own bridges.
+
+Clock made inside Icarus
+------------------------
+A clock made in the Icarus top (``always #5``) gave time reversals whenever
+ngspice rejected a step, since the simulator cannot go back. The clock is a
+SPICE source through an adc_bridge.
+
+Co-simulation runs that shared one compiled top
+-----------------------------------------------
+Runs side by side shared one compiled Icarus file and raced, and a top that
+failed to load left ngspice exiting 0 with only a port-count warning. Each run
+now compiles its own top, and that warning fails the run.
+
+Start without a synchroniser
+----------------------------
+The FSM's ``start`` input was first sampled without a synchroniser, unlike
+``bias_ok`` and ``cmp``. It now passes two flip-flops like them.
+
+Detector settling row longer than the FSM waits
+-----------------------------------------------
+The project's ``detector_settling`` row allowed 80 ns, the decision time, but
+the FSM's synchroniser samples cmp six clocks after a code step. The row now
+allows 60 ns. The worst figure before the change was 24.7 ns (slow_hot).

@@ -1,12 +1,4 @@
-"""Calibration yield: the FSM's search through the phase-domain model over 500 mismatch draws.
-
-python3 -m rodoc.calibration_yield, run by signoff at each corner. One nominal
-run and a few fixed-seed mismatch runs of the receiver (RF off, detector on)
-give the lines' lags against code, the detector's slope, offsets and
-uncancelled skews, and their spreads. Draws from those spreads go through the
-FSM and the model in ngspice, and the share whose worst adder ends within
-2 degrees is the yield.
-"""
+"""yield bench: the FSM's search through the phase-domain model over 500 mismatch draws."""
 
 import argparse
 import math
@@ -16,7 +8,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from rodoc import figures, lopath, search
+from rodoc import cosim, figures, lopath, search
 from rodoc.bench import LO_LINES, BenchError, Plan, Runner, Segment, logic_supply
 from rodoc.phase import MeasurementError
 from rodoc.post import time_average
@@ -184,38 +176,6 @@ def draw(nominal, spread, count=DRAWS, seed=DRAW_SEED):
     return sets
 
 
-# static form of the model's equations, for the reference search beside the FSM's
-
-def gaps_at(parameters, adder, code):
-    lag = parameters[f"lag{adder}"] + parameters[f"step{adder}"] * (code - MID) + parameters[f"bow{adder}"] * (code - MID) ** 2
-    low = lag - parameters[f"zero{2 * adder}"]
-    high = parameters[f"zero{(2 * adder + 2) % 8}"] - lag
-    return low, high
-
-
-def worst_error(parameters, codes):
-    errors = []
-    for adder, code in enumerate(codes):
-        low, high = gaps_at(parameters, adder, code)
-        errors.append(low if abs(low) >= abs(high) else high)
-    return figures.signed_worst(errors)
-
-
-def reference_search(parameters):
-    """rodoc.search on the model's comparator: kept codes of the four adders."""
-
-    def decide(codes, swap):
-        answers = []
-        for adder, code in enumerate(codes):
-            low, high = gaps_at(parameters, adder, code)
-            sign = -1 if swap else 1
-            target = parameters["det_gain"] * sign * (high - low + parameters[f"skew{adder}"]) + parameters[f"offset{adder}"]
-            answers.append(int(target > 0))
-        return answers
-
-    return [result.code for result in search.search(decide)]
-
-
 def passed(errors, limit=LIMIT_DEG):
     errors = np.asarray(errors, dtype=float)
     if errors.size == 0 or not np.all(np.isfinite(errors)):
@@ -265,24 +225,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.parse_args(argv)
     try:
-        from rodoc import cosim
-
         runner = Runner()
         vdd_logic = logic_supply()
         nominal, _, spread, samples = measure(runner, vdd_logic)
         report(nominal, spread, samples)
         sets = draw(nominal, spread)
         outcomes = cosim.search_many(sets, vdd_logic, runner.folder)
-        errors = [outcome.err for outcome in outcomes]
-        reference = [worst_error(parameters, reference_search(parameters)) for parameters in sets]
-        agree = sum(list(outcome.codes) == reference_search(parameters) for outcome, parameters in zip(outcomes, sets))
+        errors = [outcome.err_deg for outcome in outcomes]
+        kept = [[result.code for result in cosim.expected(parameters)] for parameters in sets]
+        reference = [cosim.model_err(parameters, codes) for parameters, codes in zip(sets, kept)]
+        agree = sum(list(outcome.codes) == codes for outcome, codes in zip(outcomes, kept))
         print(f"draws = {len(sets)}")
         print(f"reference_pass_pct = {passed(reference):.2f}")
         print(f"fsm_agrees_pct = {100.0 * agree / len(sets):.2f}")
         print(f"range_end_pct = {100.0 * np.mean([any(outcome.range_end) for outcome in outcomes]):.2f}")
         print(f"residual_p95_deg = {float(np.percentile(np.abs(errors), 95)):.4f}")
         print(f"pass_pct = {passed(errors):.2f}")
-    except (BenchError, MeasurementError) as error:
+    except (BenchError, MeasurementError, cosim.CosimError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,33 +1,4 @@
-"""The calibration FSM (rtl/calib_fsm.sv) against the phase-domain model, through d_cosim.
-
-One ngspice run holds a batch of FSM and model pairs. The FSMs run in one Icarus
-simulation under one d_cosim instance (a second ivlng instance in the same run crashes
-ngspice), each in a wrapper (benches/fsm/fsm_pair.sv) whose ports are at most 32 bits
-wide (ivlng stops in its step() on a wider port). One d_cosim instance takes about 400
-digital connections before ngspice fails while reading the deck, so a run holds at
-most MAX_PAIRS pairs. Each FSM drives its own model (model/rodoc_phase.va, compiled
-by make model) with its own parameters; each quadrant's twelve thermometer pins
-reach the model's code port through twelve equal resistors, so the port sees their
-average. Bridges and d_cosim have 10 ps delays (XSPICE's default is 1 ns) and the pins
-100 ps edges.
-
-The clock comes from a SPICE source through an adc_bridge, in one of two forms.
-clock="pulse" (the default) has 100 ps edges; ngspice then steps through each edge
-and restarts small after each of the source's breakpoints, about 27 timepoints a
-clock. clock="sine" is a 100 MHz sine about vlogic/2 with 2 ns steps at most: its
-edges cross the threshold where the pulse's do, but reach the FSM up to one step
-late (the bridge sees a crossing at the first timepoint past it), and a run costs
-about 40% of the CPU time. The fsm bench runs every case with both and compares them. A
-clock inside the Icarus top (always #5) was tried and refused: when ngspice rejects a
-timestep the Icarus shim reports a time reversal, since VVP cannot go back.
-
-The wrapper prints each pass's result, the times of det_en and done, and the codes
-on the cal pins at done; the deck measures each model's err, gain and code ports at
-the end. searches(sets, vlogic) returns one Search for each parameter set;
-expected(params) gives what the Python reference (rodoc.search) finds on the
-comparator's formula. python3 -m rodoc.cosim [N] [--clock C] [--jobs J] prints the CPU
-and wall time of N searches on random parameter sets.
-"""
+"""The calibration FSM against the phase-domain model through d_cosim, a batch of pairs a run."""
 
 import argparse
 import math
@@ -49,6 +20,9 @@ RTL = ROOT / "rtl" / "calib_fsm.sv"
 PAIR = ROOT / "benches" / "fsm" / "fsm_pair.sv"
 OSDI = ROOT / "build" / "model" / "rodoc_phase.osdi"
 
+# A second ivlng instance in one run crashes ngspice, and one instance with more than about
+# 400 digital connections stops it while it reads the deck, so a run holds one Icarus top
+# with at most seven pairs.
 MAX_PAIRS = 7
 CLOCK_NS = 10.0
 EDGE_NS = 0.1
@@ -212,6 +186,9 @@ def deck(sets, drives, vlogic, vvp, settle_clocks, clock="pulse"):
     n = len(sets)
     stop = stop_ns(drives, settle_clocks)
     lines = [f"* {n} calibration FSMs against the phase-domain model, d_cosim with Icarus ({clock} clock)"]
+    # The clock is a SPICE source: one made inside Icarus gives time reversals whenever ngspice
+    # rejects a step. The pulse makes ngspice step through every edge; the sine costs about 40%
+    # of that and reaches the FSM up to one 2 ns step late.
     if clock == "pulse":
         high = CLOCK_NS / 2 - EDGE_NS
         lines.append(f"vclk clk 0 pulse(0 {vlogic:.6g} {CLOCK_NS / 2:.6g}n {EDGE_NS}n {EDGE_NS}n {high:.6g}n {CLOCK_NS:.6g}n)")
@@ -263,7 +240,11 @@ def deck(sets, drives, vlogic, vvp, settle_clocks, clock="pulse"):
         lines.append(f"nm{i} {codes} sel0_{i} sel1_{i} swap{i} den{i} prf lo_swing cmp{i} err{i} gain{i} phase{i}")
         values = {**params, "vlogic": vlogic}
         _params(values)
-        lines.append(f".model phase{i} rodoc_phase " + " ".join(f"{k}={v:.10g}" for k, v in values.items()))
+        # Four parameters a line: one .model line of about 530 characters made ngspice crash
+        # while it read some decks, depending only on the line's length.
+        cards = [f"{k}={v:.10g}" for k, v in values.items()]
+        lines.append(f".model phase{i} rodoc_phase")
+        lines += ["+ " + " ".join(cards[j : j + 4]) for j in range(0, len(cards), 4)]
 
     measured = []
     for i in range(n):
@@ -432,7 +413,7 @@ def searches(sets, vlogic, folder=None, drives=None, batch=MAX_PAIRS, settle_clo
     sets: dicts of the model's parameters (vlogic comes from the argument). drives: one Drive a set,
     or None for a plain start. Sets run 'batch' at a time (at most MAX_PAIRS), one ngspice run a
     batch, 'jobs' runs at once. settle_clocks overrides the FSM's settling count (a shorter count
-    shortens every run). clock: "pulse" or "sine" (see the module's text).
+    shortens every run). clock: "pulse" or "sine" (see deck()).
     """
     sets = list(sets)
     drives = list(drives) if drives is not None else [Drive() for _ in sets]

@@ -1,22 +1,4 @@
-"""flow bench: the calibration FSM through the stock OpenROAD-flow-scripts flow for ihp-sg13g2.
-
-python3 -m rodoc.flow writes a design configuration, an SDC and three small Tcl hooks
-into a run-time folder (build/flow, or flow/ in the bench's folder under signoff), runs
-make in $FLOW_HOME (/opt/orfs/flow) up to the routed, filled and extracted design
-(6_final.odb and 6_final.spef), then times that design in OpenROAD one corner at a
-time (slow, then fast) with the 5% derate, and prints:
-
-    slack_slow_ns     worst setup or hold slack at the slow corner, routed, derated
-    slack_fast_ns     the same at the fast corner
-    route_violations  detailed-route violations left in 5_route_drc.rpt
-
-Settings after 'signoff help closing': CORNERS = slow fast with the platform's slow and
-fast Liberty, a hold margin, the clock tree built with CTS_CLUSTER_SIZE 8 and
-CTS_BUF_DISTANCE 100 and repaired after it (SKIP_CTS_REPAIR_TIMING with a POST_CTS_TCL),
-tracks of 0.48 um in x and 0.42 um in y on Metal1 to Metal5, a global-routing layer
-adjustment of 0.3, fillers without decaps, Yosys' slang front end. OpenROAD runs on
-2 threads (NUM_CORES = 2). A missing or garbled report exits 1.
-"""
+"""flow bench: the calibration FSM through the stock OpenROAD flow for ihp-sg13g2, timed at slow and fast."""
 
 import os
 import pathlib

@@ -1,25 +1,4 @@
-"""fsm bench: the calibration FSM against the phase-domain model through d_cosim, self-checking.
-
-python3 -m rodoc.fsm, from the project's root (signoff runs it as a command bench with
-no corners). Every case runs through rodoc.cosim with the pulse clock and again with
-the sine clock; each is judged against the Python reference (rodoc.search) applied to
-the comparator's formula (rodoc.cosim.target). Prints one comment line a case and
-'failures = N'.
-
-Cases:
-- ramp: start rises while bias_ok is low; bias_ok rises, drops and rises again. det_en
-  must not rise before the settling count from the last rise, and the search must then
-  complete with the reference's codes.
-- stuck0, stuck1: the FSM's cmp from a fixed level instead of the model.
-- range_end: one adder balanced beyond code 12, one below 0, one whose offset pushes
-  a single pass to the end.
-- codes_N: parameter sets whose kept codes take every value 0..12 over the sets, with
-  detector offsets of both signs, steps, bows, skews and 0-degree lags.
-
-Each case checks the kept codes on the cal pins, both passes, range_end, the code
-ports' voltages, the model's err at the end against the formula, that det_en rose once,
-and that the search took under 3 us.
-"""
+"""fsm bench: the calibration FSM against the phase-domain model, judged against rodoc.search."""
 
 import os
 import pathlib

@@ -1,11 +1,4 @@
-"""fsm_reset bench: the calibration FSM's outputs after reset in Icarus.
-
-python3 -m rodoc.fsm_reset compiles benches/fsm/fsm_reset_tb.sv with rtl/calib_fsm.sv,
-runs it, and prints a comment line a phase and 'unknown_outputs = N': the output bits
-seen X or Z in any phase (inputs defined; cmp X; start and bias_ok X as well; a search
-and a reset in the middle of another). A run that does not finish, or whose report is
-missing or garbled, exits 1.
-"""
+"""fsm_reset bench: output bits of the calibration FSM seen X or Z after reset, in Icarus."""
 
 import os
 import pathlib

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from rodoc import calibration_yield as cy
+from rodoc import cosim
 from rodoc.bench import BenchError
 
 HEADER = """* tt
@@ -76,7 +77,7 @@ def test_nominal_steps_and_bows_from_three_codes():
     assert nominal.bows == pytest.approx([1 / 72] * 4)
 
 
-def test_line_lags_and_gaps_round_trip():
+def test_line_lags_and_the_models_gaps_round_trip():
     gaps = np.array([1.0, -2.0, 0.5, 0.0, 0.3, -0.2, 0.4, 0.0])
     gaps[-1] = -gaps[:-1].sum()
     lags = cy.line_lags(gaps)
@@ -84,27 +85,8 @@ def test_line_lags_and_gaps_round_trip():
     for k in range(4):
         parameters.update({f"zero{2 * k}": lags[2 * k], f"lag{k}": lags[2 * k + 1], f"step{k}": 1.0, f"bow{k}": 0.0})
     for k in range(4):
-        low, high = cy.gaps_at(parameters, k, cy.MID)
+        low, high = cosim.gaps(parameters, k, cy.MID)
         assert low == pytest.approx(gaps[2 * k]) and high == pytest.approx(gaps[2 * k + 1])
-
-
-def balanced(lag_error, offset=0.0, skew=0.0):
-    parameters = {"det_gain": 5e-3}
-    for k in range(4):
-        parameters.update({f"zero{2 * k}": 0.0, f"lag{k}": lag_error, f"step{k}": 1.0, f"bow{k}": 0.0})
-        parameters.update({f"offset{k}": offset, f"skew{k}": skew})
-    return parameters
-
-
-def test_reference_search_finds_the_balance_and_cancels_the_offset():
-    # a lag of +2.4 deg balances at code 3.6, so both passes end at 4
-    assert cy.reference_search(balanced(2.4)) == [4] * 4
-    # an offset worth 0.6 deg moves the passes to 5 and 4, and the floor keeps 4
-    assert cy.reference_search(balanced(2.4, offset=6e-3)) == [4] * 4
-    # a skew moves both passes the same way
-    assert cy.reference_search(balanced(2.4, skew=-4.0)) == [2] * 4
-    assert cy.worst_error(balanced(2.4), [4] * 4) == pytest.approx(0.4)
-    assert cy.worst_error(balanced(2.4), [2] * 4) == pytest.approx(-1.6)
 
 
 def test_draws_are_fixed_and_spread_as_asked():

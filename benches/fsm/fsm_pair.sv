@@ -1,8 +1,5 @@
-// Bench wrapper for d_cosim: one calibration FSM with its pins in ports of at most 32 bits (ivlng
-// stops in its step() on a wider port), and reports for rodoc/cosim.py. rodoc/cosim.py writes the
-// top that puts N of these in one Icarus simulation, since ngspice runs one libvvp engine at a time.
-// The reports: det_en's and done's rises, every pass's result (from inside the FSM), and at done the
-// codes on the cal pins and range_end.
+// One calibration FSM for the d_cosim top that rodoc/cosim.py writes, with its reports
+// ivlng stops in its step() on a port wider than 32 bits, so the pins are split in two ports.
 `timescale 1ns/1ps
 
 module fsm_pair #(

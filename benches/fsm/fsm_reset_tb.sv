@@ -1,12 +1,4 @@
-// Reset test of the calibration FSM in Icarus: no output may be X or Z after reset.
-// Phases, each counting the output bits seen unknown at any check:
-//   A  inputs defined, reset asserted with the clock stopped (asynchronous), then clocked in reset,
-//      released, and 40 clocks on
-//   B  cmp left X during reset and 40 clocks after it (no search asked for)
-//   C  start and bias_ok X as well during reset, defined after it
-//   D  a whole search with a defined cmp, a reset in the middle of a second one, and the reset
-//      values checked against mid-scale codes
-// Prints one line a phase and 'unknown = N' (the sum); rodoc/fsm_reset.py turns it into the figure.
+// Reset test of the calibration FSM: no output may be X or Z after reset
 `timescale 1ns/1ps
 
 module fsm_reset_tb;
