@@ -240,9 +240,9 @@ def deck(sets, drives, vlogic, vvp, settle_clocks, clock="pulse"):
         lines.append(f"nm{i} {codes} sel0_{i} sel1_{i} swap{i} den{i} prf lo_swing cmp{i} err{i} gain{i} phase{i}")
         values = {**params, "vlogic": vlogic}
         _params(values)
-        # Four parameters a line: one .model line of about 530 characters made ngspice crash
-        # while it read some decks, depending only on the line's length.
-        cards = [f"{k}={v:.10g}" for k, v in values.items()]
+        # Every value in one fixed-width format: ngspice crashed while it read some decks,
+        # depending only on the lengths of the model cards.
+        cards = [f"{k}={v:+.9e}" for k, v in values.items()]
         lines.append(f".model phase{i} rodoc_phase")
         lines += ["+ " + " ".join(cards[j : j + 4]) for j in range(0, len(cards), 4)]
 
