@@ -141,7 +141,7 @@ def test_deck_has_one_cosim_instance_and_a_model_per_set():
     assert len(re.findall(r"^afsm ", text, re.M)) == 1
     assert len(re.findall(r"^nm\d ", text, re.M)) == 2
     assert "vcmpfix1 cmpfix1 0 1.2" in text
-    assert "lag1=-1" in text and "vlogic=1.2" in text
+    assert "lag1=-1.000000000e+00" in text and "vlogic=+1.200000000e+00" in text
     assert "delay=1n" not in text and "rise_delay=10p" in text
 
 
