@@ -72,13 +72,13 @@ First review
      - Two-pass search with the neighbour selectors swapped, code kept as
        floor((first + second) / 2).
      - ``spacing_error_mismatch`` (``trimmed``, 5 seeds at slow_hot) and
-       ``calibration_yield`` (planned, model).
+       ``calibration_yield`` (``yield``, 500 draws on the model).
    * - 8
      - serious
      - The trimmed-spacing budget summed to 2.39 degrees.
      - Twelve cells a side at about 1 degree a step, two-pass search.
      - ``trim_step``, ``trim_range``, ``spacing_error`` rows;
-       ``calibration_yield`` planned.
+       ``calibration_yield`` (``yield``).
    * - 9
      - minor
      - The search had to reach 5.75 degrees against 5.66 available.
@@ -98,8 +98,9 @@ First review
        every code runs to an end.
      - FSM starts on start after bias_ok and a settling count, raises det_en
        one decision early, flags range_end.
-     - FSM bench cases (planned with the FSM); the transistor search already
-       prints ``adderK_range_end``.
+     - ``fsm`` bench: a start during a supply ramp, cmp stuck at 0 and 1 and
+       range ends (``fsm_bench`` row); the transistor search prints
+       ``adderK_range_end``.
    * - 12
      - minor
      - CI time estimated at 23 minutes on 8 cores.
@@ -143,20 +144,21 @@ Second reading
    * - 4
      - Nothing checks that the real filter and comparator decide within the
        80 ns that the FSM allows.
-     - A carrier-free detector bench steps the multiplier output and times
-       cmp (block bench); not yet a row at every corner.
-     - ``benches/blocks/detector_settle_tb.sp``; listed in
-       ``signoff/pending``.
+     - A carrier-free bench steps the multiplier output and times cmp at
+       every corner, against the 60 ns after which the FSM reads cmp.
+     - ``detector_settling`` row (``benches/detector_settling.sp``).
    * - 5
      - Rounding the mean of the passes can add half a step.
      - Fixed: the code kept is floor((first + second) / 2) in the search.
      - ``tests/test_search.py``.
    * - 6
      - bias_ok can release the search before the supply or the LO is valid.
-     - Not built yet (FSM): the port table states that start may rise only
-       with vcc at 2.3 V or more and the LO present, and that a new start
-       repeats the search.
-     - README port table; FSM bench planned.
+     - The FSM waits for bias_ok to stay high for 512 clocks after start,
+       restarts that count when bias_ok falls, stops a search that loses
+       bias_ok and runs it again, and a new start repeats the search. That
+       the LO is present is still the SoC's to ensure (datasheet port table).
+     - ``fsm`` bench ramp case (bias_ok up, down and up again);
+       ``fsm_reset``.
 
 Review of the revision
 ----------------------
@@ -299,7 +301,8 @@ Python sums, before the change landed.
        leaves less than one step either way (0 to 1 step without offset),
        which the budget's one step holds. The suggested floor + 1 would fit
        the other kind of search and would add a step here.
-     - ``tests/test_search.py``; the yield model (not built yet).
+     - ``tests/test_search.py``; the ``fsm`` bench's cases of every code;
+       ``yield`` compares the FSM's codes with the reference on every draw.
    * - D3
      - serious
      - The comparator's input common mode may saturate its pair at 2.7 V
@@ -322,5 +325,6 @@ Python sums, before the change landed.
        dynamics and the FSM's 80 ns decision time.
      - The carrier-free ``detector_settling`` row drives filter and
        comparator at a quarter-code overdrive at every corner; the FSM's
-       timed search runs against the model through d_cosim (not built yet).
-     - ``detector_settling`` row; ``fsm`` bench (pending).
+       timed search runs against the model through d_cosim. The FSM reads
+       cmp six clocks after a code step, so the row allows 60 ns.
+     - ``detector_settling`` row (60 ns); ``fsm`` bench.
