@@ -5,7 +5,7 @@ QUADRANT := signoff/quadrant.toml
 CROSSINGS := fast_hot_low,typ_passives_wcs,typ_passives_bcs,slow_cold_passives_bcs
 CROSSING_BENCHES := startup balun ppf quadrant lo_driver core detector_settling
 
-.PHONY: all setup generated layout model chain test pytest signoff tables crossings mismatch-study clean
+.PHONY: all setup generated layout model chain test pytest signoff tables crossings mismatch-study compression clean
 
 all: generated layout model
 
@@ -57,6 +57,12 @@ crossings:
 # outside CI: per-adder sigma with the mismatch draw on in one block at a time
 mismatch-study:
 	$(PYTHON) -m rodoc.mismatch_study
+
+# outside CI: the chain at several RF levels against the model's P1dB, at tt
+compression: layout model
+	mkdir -p build
+	signoff sim benches/compression/compression.toml compression --corner tt --samples 0 \
+		--out build/compression | tee build/compression.txt
 
 clean:
 	rm -rf build

@@ -28,17 +28,20 @@ module rodoc_phase(code0, code1, code2, code3, sel0, sel1, swap, det_en, prf, lo
     // comparator: input at which cmp is half way (V), width of its transition (V)
     parameter real cmp_width = 0.2e-3 from (0:inf);
 
-    // conversion gain: small-signal gain (dB) at the LO swing swing_ref, the swing (kT/q) below which
-    // the fourth-harmonic drive falls as its fourth power, input-referred limit (dBm of available
+    // conversion gain: small-signal gain (dB) at the LO swing swing_ref (kT/q); about swing_ref the
+    // drive moves by swing_slope*L + swing_curvature*L^2 dB with L = ln(swing/swing_ref), and below
+    // swing_knee it falls as the fourth power of the swing; input-referred limit (dBm of available
     // power) and sharpness of the compression (Rapp's p: 1 soft, large a hard limit)
     parameter real cg0 = -3 from (-inf:inf);
     parameter real swing_ref = 8 from (0:inf);
-    parameter real swing_knee = 9 from (0:inf);
+    parameter real swing_knee = 7 from (0:inf);
+    parameter real swing_slope = 20 from (-inf:inf);
+    parameter real swing_curvature = 0 from (-inf:inf);
     parameter real psat_dbm = -14 from (-inf:inf);
     parameter real psat_sharpness = 3 from (0:inf);
 
     real code[0:3], lag[0:3], gap_low[0:3], gap_high[0:3], adder_err[0:3];
-    real sign_swap, enabled, selected, target, worst, coherence, swing, drive, amplitude, compression;
+    real sign_swap, enabled, selected, target, worst, coherence, swing, swing_log, drive_db, amplitude, compression;
     integer k;
 
     analog function real level;
@@ -91,19 +94,17 @@ module rodoc_phase(code0, code1, code2, code3, sel0, sel1, swap, det_en, prf, lo
         V(cmp) <+ vlogic * 0.5 * (1 + tanh(V(filtered) / cmp_width));
 
         // conversion gain: the fourth LO harmonic of the octet adds the lines' fourth-harmonic
-        // phases, so a spacing error e costs cos(4e); the class-C drive of the fourth harmonic
-        // grows as the fourth power of the swing well below swing_knee and levels off above it;
-        // the input compresses by Rapp's law. The swing is clamped above zero because Newton's
-        // first iterate has every node at 0 V, and the product is clamped for spacing errors
-        // past 22.5 degrees, where the octet no longer adds.
+        // phases, so a spacing error e costs cos(4e). The swing is clamped above zero because
+        // Newton's first iterate has every node at 0 V, and the product is clamped for spacing
+        // errors past 22.5 degrees, where the octet no longer adds.
         coherence = 0;
         for (k = 0; k < 4; k = k + 1)
             coherence = coherence + (cos(4 * gap_low[k] * `M_PI / 180) + cos(4 * gap_high[k] * `M_PI / 180)) / 8;
         swing = max(V(lo_swing), 1e-3);
-        drive = pow(swing, 4) / (pow(swing, 4) + pow(swing_knee, 4))
-                * (pow(swing_ref, 4) + pow(swing_knee, 4)) / pow(swing_ref, 4);
+        swing_log = ln(max(swing, swing_knee) / swing_ref);
+        drive_db = swing_slope * swing_log + swing_curvature * swing_log * swing_log + 80 * log(min(swing / swing_knee, 1));
         amplitude = pow(10, (V(prf) - psat_dbm) / 20);
         compression = pow(1 + pow(amplitude, 2 * psat_sharpness), -0.5 / psat_sharpness);
-        V(gain) <+ cg0 + 20 * log(max(coherence * drive * compression, 1e-9));
+        V(gain) <+ cg0 + drive_db + 20 * log(max(coherence * compression, 1e-9));
     end
 endmodule

@@ -58,10 +58,6 @@ def deck_head(runner, title):
     return [f"* {title}", f".include {runner.header}", f".include {runner.netlist}"]
 
 
-def tones_of(waves, names, window, frequencies):
-    return measure_tones(waves, names, frequencies, window)
-
-
 # LO path
 
 LO_CODES = (6, 0, 12)
@@ -92,14 +88,14 @@ def fit_lo_path(runner, temp_c, name="lo_path"):
     waves = runner.run(name, plan, LO_LINES + TAPS)
     phases = []
     for window in plan.windows():
-        tones = tones_of(waves, LO_LINES, window, {"lo": LO_HZ})
+        tones = measure_tones(waves, LO_LINES, {"lo": LO_HZ}, window)
         phases.append([tones[line]["lo"].phase_deg for line in LO_LINES])
     lines = modelfit.fit_lines(LO_CODES, phases)
 
     mid = plan.windows()[0]
-    bases = tones_of(waves, LO_LINES, mid, {"lo": LO_HZ})
+    bases = measure_tones(waves, LO_LINES, {"lo": LO_HZ}, mid)
     swing = float(np.mean([bases[line]["lo"].amplitude for line in LO_LINES]))
-    taps = tones_of(waves, TAPS, mid, {"lo": LO_HZ})
+    taps = measure_tones(waves, TAPS, {"lo": LO_HZ}, mid)
     delays = [(-taps[tap]["lo"].phase_deg / 360.0) % 1.0 * PERIOD for tap in TAPS]
     template = modelfit.periodic_template(
         waves.time, [waves.column(tap) for tap in TAPS], delays, LO_HZ, mid, ORDERS
@@ -501,6 +497,8 @@ def fit_all(runner):
         cg0=core.fit.cg0,
         swing_ref=lo_path.swing_vt,
         swing_knee=core.fit.swing_knee,
+        swing_slope=core.fit.swing_slope,
+        swing_curvature=core.fit.swing_curvature,
         psat_dbm=core.fit.psat_dbm,
         psat_sharpness=core.fit.psat_sharpness,
     )
@@ -544,29 +542,24 @@ def model_bench(runner):
     print(f"cpu_min = {cpu_minutes():.2f}")
 
 
-COMPRESSION_LEVELS = (-30.0, -20.0, -14.0, -10.0, -8.0, -6.0, -4.0)
+COMPRESSION_LEVELS = (-30.0, -20.0, -16.0, -13.0, -10.0, -7.0)
 
 
 def compression_bench(runner):
     """The chain at several RF levels against the model's compression (outside CI)."""
     fit = fit_all(runner)
     report_fit(fit)
-    gains, swings = [], []
+    gains = []
     for prf in COMPRESSION_LEVELS:
-        chain = chain_reference(runner, prf, name=f"chain_{abs(prf):g}")
+        label = f"minus{-prf:g}"
+        chain = chain_reference(runner, prf, name=f"chain_{label}")
+        model, point = run_model(runner, fit.parameters, (6,) * 4, chain.swing_vt, prf, name=f"model_{label}")
         gains.append(chain.cg_db)
-        swings.append(chain.swing_vt)
-        print(f"chain_cg_{abs(prf):g}dbm_db = {chain.cg_db:.4f}")
-    model = []
-    for prf, swing in zip(COMPRESSION_LEVELS, swings):
-        gain, point = run_model(runner, fit.parameters, (6,) * 4, swing, prf, name=f"model_{abs(prf):g}")
-        model.append(gain)
-        print(f"model_cg_{abs(prf):g}dbm_db = {gain:.4f}")
+        print(f"chain_cg_{label}_db = {chain.cg_db:.4f}")
+        print(f"model_cg_{label}_db = {model:.4f}")
+        print(f"cg_difference_{label}_db = {model - chain.cg_db:.4f}")
     print(f"p1db_dbm = {point:.3f}")
-    try:
-        print(f"chain_p1db_dbm = {modelfit.p1db(COMPRESSION_LEVELS, gains):.3f}")
-    except modelfit.FitError as error:
-        print(f"* chain: {error}")
+    print(f"chain_p1db_dbm = {modelfit.p1db(COMPRESSION_LEVELS, gains):.3f}")
     print(f"cpu_min = {cpu_minutes():.2f}")
 
 

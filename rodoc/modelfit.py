@@ -310,10 +310,17 @@ def time_constant(time, values, step_at):
 
 # Conversion gain
 
-def drive(swing_vt, knee_vt):
-    """Fourth-harmonic drive of the class-C core against LO swing: x^4/(x^4 + knee^4)."""
+def drive_db(swing_vt, swing_ref, swing_knee, swing_slope, swing_curvature):
+    """Fourth-harmonic drive of the class-C core in dB against its value at swing_ref.
+
+    Down to swing_knee it is slope*L + curvature*L^2 with L = ln(swing/swing_ref);
+    below the knee it falls as the fourth power of the swing.
+    """
     x = np.maximum(np.asarray(swing_vt, dtype=float), 1e-3)
-    return x**4 / (x**4 + np.asarray(knee_vt, dtype=float) ** 4)
+    knee = np.asarray(swing_knee, dtype=float)
+    level = np.log(np.maximum(x, knee) / swing_ref)
+    below = 80.0 * np.log10(np.minimum(x / knee, 1.0))
+    return swing_slope * level + swing_curvature * level**2 + below
 
 
 def compression(prf_dbm, psat_dbm, sharpness):
@@ -323,37 +330,40 @@ def compression(prf_dbm, psat_dbm, sharpness):
     return (1.0 + amplitude**order) ** (-1.0 / order)
 
 
-def model_gain(cg0, swing_ref, swing_knee, psat_dbm, psat_sharpness, swing_vt, prf_dbm, spacing=1.0):
-    """The model's conversion gain in dB, as rodoc_phase computes it."""
-    return cg0 + 20.0 * np.log10(
-        spacing
-        * drive(swing_vt, swing_knee)
-        / drive(swing_ref, swing_knee)
-        * compression(prf_dbm, psat_dbm, psat_sharpness)
-    )
-
-
 @dataclass(frozen=True)
 class GainFit:
     cg0: float
     swing_knee: float
+    swing_slope: float
+    swing_curvature: float
     psat_dbm: float
     psat_sharpness: float
     residual_db: float
 
 
-KNEE_RANGE = (0.5, 50.0)
+def model_gain(fit, swing_ref, swing_vt, prf_dbm, spacing=1.0):
+    """The model's conversion gain in dB, as rodoc_phase computes it."""
+    return (
+        fit.cg0
+        + drive_db(swing_vt, swing_ref, fit.swing_knee, fit.swing_slope, fit.swing_curvature)
+        + 20.0 * np.log10(spacing * compression(prf_dbm, fit.psat_dbm, fit.psat_sharpness))
+    )
+
+
 PSAT_RANGE = (-40.0, 30.0)
-SHARPNESS_RANGE = (0.3, 10.0)
+SHARPNESS_RANGE = (0.3, 30.0)
+MIN_COMPRESSION_DB = 0.5
 
 
 def fit_gain(points, swing_ref):
-    """cg0, swing_knee, psat_dbm and psat_sharpness from core runs (swing in kT/q, RF dBm, gain dB).
+    """The conversion-gain parameters from core runs (swing in kT/q, RF dBm, gain dB).
 
-    Two or more swings and three or more RF levels are needed. cg0 is the mean
-    of what the shape leaves; the shape's three parameters come from a grid
-    search that is refined three times around its best point. A best point on
-    the edge of the first grid is refused, because the runs do not bound it.
+    Three or more swings and three or more RF levels are needed. For each
+    psat_dbm and psat_sharpness on a grid, cg0, swing_slope and swing_curvature
+    follow by linear least squares; the grid is refined three times around its
+    best point. swing_knee is the smallest swing run, the edge of what the
+    runs cover. A psat_dbm on the edge of the first grid is refused, because
+    the runs do not bound it, and so are runs that hardly compress.
     """
     data = _finite([[s, p, g] for s, p, g in points], "gain points")
     if data.ndim != 2 or data.shape[1] != 3:
@@ -361,35 +371,43 @@ def fit_gain(points, swing_ref):
     swing, prf, gain = data.T
     if np.any(swing <= 0):
         raise FitError(f"LO swings must be positive, got {swing.tolist()}")
-    if len(np.unique(np.round(swing, 2))) < 2:
-        raise FitError("two LO swings at least are needed for swing_knee")
+    if len(np.unique(np.round(swing, 2))) < 3:
+        raise FitError("three LO swings at least are needed for swing_slope and swing_curvature")
     if len(np.unique(prf)) < 3:
         raise FitError("three RF levels at least are needed for psat_dbm and psat_sharpness")
     swing_ref = float(swing_ref)
     if not swing_ref > 0:
         raise FitError(f"swing_ref must be positive, got {swing_ref}")
+    knee = float(swing.min())
+    level = np.log(swing / swing_ref)
+    basis = np.column_stack([np.ones_like(level), level, level**2])
 
-    def errors(knee, psat, sharpness):
-        shape = model_gain(0.0, swing_ref, knee, psat, sharpness, swing[:, None, None, None], prf[:, None, None, None])
-        rest = gain[:, None, None, None] - shape
-        cg0 = rest.mean(axis=0)
-        return cg0, np.sqrt(((rest - cg0) ** 2).mean(axis=0))
+    def solve(psat, sharpness):
+        rest = gain[:, None] - 20 * np.log10(compression(prf[:, None], psat[None, :], sharpness[None, :]))
+        solution = np.linalg.lstsq(basis, rest, rcond=None)[0]
+        rms = np.sqrt(((basis @ solution - rest) ** 2).mean(axis=0))
+        return solution, rms
 
-    grids = [np.geomspace(*KNEE_RANGE, 61), np.linspace(*PSAT_RANGE, 71), np.geomspace(*SHARPNESS_RANGE, 41)]
+    psats = np.linspace(*PSAT_RANGE, 141)
+    sharpnesses = np.geomspace(*SHARPNESS_RANGE, 61)
     for refinement in range(4):
-        cg0, rms = errors(grids[0][:, None, None], grids[1][None, :, None], grids[2][None, None, :])
-        best = np.unravel_index(np.argmin(rms), rms.shape)
-        if refinement == 0:
-            for index, grid, name in zip(best, grids, ("swing_knee", "psat_dbm", "psat_sharpness")):
-                if index in (0, len(grid) - 1):
-                    raise FitError(f"{name} runs to the end of its search range: the runs do not bound it")
-        refined = []
-        for index, grid, geometric in zip(best, grids, (True, False, True)):
-            low, high = grid[max(index - 1, 0)], grid[min(index + 1, len(grid) - 1)]
-            refined.append(np.geomspace(low, high, 21) if geometric else np.linspace(low, high, 21))
-        values = [grid[index] for grid, index in zip(grids, best)]
-        result = GainFit(float(cg0[best]), float(values[0]), float(values[1]), float(values[2]), float(rms[best]))
-        grids = refined
+        grid_psat, grid_sharpness = (a.ravel() for a in np.meshgrid(psats, sharpnesses, indexing="ij"))
+        solution, rms = solve(grid_psat, grid_sharpness)
+        best = int(np.argmin(rms))
+        i, j = np.unravel_index(best, (len(psats), len(sharpnesses)))
+        # a sharpness at the top of its range is a hard limit, which the law still describes
+        if refinement == 0 and (i in (0, len(psats) - 1) or j == 0):
+            which = "psat_dbm" if i in (0, len(psats) - 1) else "psat_sharpness"
+            raise FitError(f"{which} runs to the end of its search range: the runs do not bound it")
+        cg0, slope, curvature = solution[:, best]
+        result = GainFit(float(cg0), knee, float(slope), float(curvature), float(psats[i]),
+                         float(sharpnesses[j]), float(rms[best]))
+        psats = np.linspace(psats[max(i - 1, 0)], psats[min(i + 1, len(psats) - 1)], 21)
+        sharpnesses = np.geomspace(sharpnesses[max(j - 1, 0)], sharpnesses[min(j + 1, len(sharpnesses) - 1)], 21)
+    # without a compressed run psat_dbm is only a bound
+    top = float(20 * np.log10(compression(prf.max(), result.psat_dbm, result.psat_sharpness)))
+    if top > -MIN_COMPRESSION_DB:
+        raise FitError(f"the runs compress only {-top:.3f} dB up to {prf.max():g} dBm, so psat_dbm is not bounded")
     return result
 
 
@@ -418,7 +436,8 @@ PARAMETER_ORDER = (
     + ["zero0", "zero2", "zero4", "zero6", "det_gain"]
     + [f"offset{k}" for k in range(4)]
     + [f"skew{k}" for k in range(4)]
-    + ["det_tau", "cmp_width", "cg0", "swing_ref", "swing_knee", "psat_dbm", "psat_sharpness"]
+    + ["det_tau", "cmp_width", "cg0", "swing_ref", "swing_knee", "swing_slope", "swing_curvature"]
+    + ["psat_dbm", "psat_sharpness"]
 )
 
 

@@ -240,58 +240,66 @@ def test_time_constant_refuses_a_flat_or_short_record():
 
 # Conversion gain
 
-def test_drive_and_compression_at_their_corners():
-    assert modelfit.drive(9.0, 9.0) == pytest.approx(0.5)
-    assert modelfit.drive(4.5, 9.0) == pytest.approx(1 / 17)
+def test_drive_is_quadratic_in_log_swing_above_the_knee_and_fourth_power_below():
+    assert modelfit.drive_db(8.0, 8.0, 6.0, 20.0, -10.0) == pytest.approx(0.0)
+    level = math.log(9.0 / 8.0)
+    assert modelfit.drive_db(9.0, 8.0, 6.0, 20.0, -10.0) == pytest.approx(20 * level - 10 * level**2)
+    at_knee = modelfit.drive_db(6.0, 8.0, 6.0, 20.0, -10.0)
+    # half the knee swing: a sixteenth of the drive, 24 dB down
+    assert modelfit.drive_db(3.0, 8.0, 6.0, 20.0, -10.0) == pytest.approx(at_knee - 24.08, abs=0.01)
+    # Newton's first iterate: no swing at all still gives a finite number
+    assert math.isfinite(float(modelfit.drive_db(0.0, 8.0, 6.0, 20.0, -10.0)))
+
+
+def test_compression_at_its_corners():
     assert modelfit.compression(-10.0, -10.0, 1.0) == pytest.approx(2**-0.5)
     assert modelfit.compression(-10.0, -10.0, 3.0) == pytest.approx(2 ** (-1 / 6))
     assert modelfit.compression(-60.0, -10.0, 3.0) == pytest.approx(1.0)
 
 
-def test_model_gain_is_cg0_at_the_reference_swing_and_a_small_input():
-    assert modelfit.model_gain(-2.5, 8.0, 9.0, -14.0, 3.0, 8.0, -60.0) == pytest.approx(-2.5, abs=1e-6)
-    # twice the swing far below the knee: sixteen times the drive, 24 dB
-    low = modelfit.model_gain(0.0, 8.0, 90.0, -14.0, 3.0, 1.0, -60.0)
-    assert modelfit.model_gain(0.0, 8.0, 90.0, -14.0, 3.0, 2.0, -60.0) - low == pytest.approx(24.08, abs=0.01)
+TRUE_GAIN = modelfit.GainFit(
+    cg0=-2.5, swing_knee=6.8, swing_slope=21.0, swing_curvature=-11.0, psat_dbm=-14.0, psat_sharpness=3.0,
+    residual_db=0.0,
+)
 
 
-TRUE_GAIN = dict(cg0=-2.5, swing_knee=9.0, psat_dbm=-14.0, psat_sharpness=3.0)
-
-
-def core_points(cases, swing_ref=8.0):
-    return [
-        (s, p, float(modelfit.model_gain(TRUE_GAIN["cg0"], swing_ref, TRUE_GAIN["swing_knee"], TRUE_GAIN["psat_dbm"],
-                                         TRUE_GAIN["psat_sharpness"], s, p)))
-        for s, p in cases
-    ]
+def core_points(cases, fit=TRUE_GAIN, swing_ref=8.0):
+    return [(s, p, float(modelfit.model_gain(fit, swing_ref, s, p))) for s, p in cases]
 
 
 CASES = [(8.0, -30.0), (6.8, -30.0), (9.2, -30.0), (8.0, -14.0), (8.0, -8.0)]
 
 
-def test_fit_gain_recovers_its_parameters():
-    fit = modelfit.fit_gain(core_points(CASES), 8.0)
+def test_model_gain_is_cg0_at_the_reference_swing_and_a_small_input():
+    assert modelfit.model_gain(TRUE_GAIN, 8.0, 8.0, -60.0) == pytest.approx(-2.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("slope, curvature", [(21.0, -11.0), (-7.0, 30.0)])
+def test_fit_gain_recovers_its_parameters(slope, curvature):
+    true = TRUE_GAIN.__class__(**{**TRUE_GAIN.__dict__, "swing_slope": slope, "swing_curvature": curvature})
+    fit = modelfit.fit_gain(core_points(CASES, true), 8.0)
     assert fit.cg0 == pytest.approx(-2.5, abs=0.01)
-    assert fit.swing_knee == pytest.approx(9.0, rel=0.01)
+    assert fit.swing_slope == pytest.approx(slope, abs=0.05)
+    assert fit.swing_curvature == pytest.approx(curvature, abs=0.3)
+    assert fit.swing_knee == 6.8
     assert fit.psat_dbm == pytest.approx(-14.0, abs=0.05)
     assert fit.psat_sharpness == pytest.approx(3.0, rel=0.03)
     assert fit.residual_db < 0.01
 
 
-def test_fit_gain_cg0_follows_swing_ref():
-    # the same runs referred to a larger reference swing give a larger cg0
+def test_fit_gain_refers_cg0_to_swing_ref():
+    # the same runs referred to a larger reference swing give the gain there
     low = modelfit.fit_gain(core_points(CASES), 8.0)
     high = modelfit.fit_gain(core_points(CASES), 9.0)
-    assert high.cg0 - low.cg0 == pytest.approx(20 * math.log10(modelfit.drive(9.0, 9.0) / modelfit.drive(8.0, 9.0)),
-                                               abs=0.02)
+    assert high.cg0 - low.cg0 == pytest.approx(float(modelfit.drive_db(9.0, 8.0, 6.8, 21.0, -11.0)), abs=0.02)
 
 
 def test_fit_gain_refuses_runs_that_do_not_bound_it():
     with pytest.raises(FitError, match="swings"):
-        modelfit.fit_gain(core_points([(8.0, -30.0), (8.0, -14.0), (8.0, -8.0)]), 8.0)
+        modelfit.fit_gain(core_points([(8.0, -30.0), (6.8, -30.0), (8.0, -14.0), (8.0, -8.0)]), 8.0)
     with pytest.raises(FitError, match="RF levels"):
-        modelfit.fit_gain(core_points([(8.0, -30.0), (6.8, -30.0), (8.0, -14.0)]), 8.0)
-    flat = [(s, p, -2.5 + 20 * math.log10(modelfit.drive(s, 9.0) / modelfit.drive(8.0, 9.0))) for s, p in CASES]
+        modelfit.fit_gain(core_points([(8.0, -30.0), (6.8, -30.0), (9.2, -30.0), (8.0, -14.0)]), 8.0)
+    flat = [(s, p, -2.5 + float(modelfit.drive_db(s, 8.0, 6.8, 21.0, -11.0))) for s, p in CASES]
     with pytest.raises(FitError, match="psat"):
         modelfit.fit_gain(flat, 8.0)
     with pytest.raises(FitError):
@@ -331,7 +339,8 @@ PARAMETERS = {
     "vlogic": 1.2, "lag0": 0.5, "lag1": -0.3, "lag2": 0.1, "lag3": 0.0,
     "step0": 1.0, "step1": 1.1, "step2": 0.9, "step3": 1.0, "bow0": 0.01,
     "zero0": 0.2, "zero2": -0.1, "zero4": 0.0, "zero6": -0.1,
-    "cg0": -2.5, "swing_ref": 8.0, "swing_knee": 9.0, "psat_dbm": -14.0, "psat_sharpness": 3.0,
+    "cg0": -2.5, "swing_ref": 8.0, "swing_knee": 6.8, "swing_slope": 21.0, "swing_curvature": -11.0,
+    "psat_dbm": -14.0, "psat_sharpness": 3.0,
 }
 
 
@@ -357,7 +366,9 @@ def run_compiled(tmp_path, codes, swing, prf):
     return float(values["gain"]), float(values["err"])
 
 
-@pytest.mark.parametrize("codes, swing, prf", [((6, 6, 6, 6), 8.0, -30.0), ((9, 2, 6, 12), 6.5, -12.0)])
+@pytest.mark.parametrize(
+    "codes, swing, prf", [((6, 6, 6, 6), 8.0, -30.0), ((9, 2, 6, 12), 6.5, -12.0), ((6, 6, 6, 6), 9.3, -8.0)]
+)
 def test_compiled_model_agrees_with_modelfit(tmp_path, codes, swing, prf):
     for tool in ("openvaf", "ngspice"):
         assert shutil.which(tool), f"{tool} is needed to check the compiled model"
@@ -370,7 +381,7 @@ def test_compiled_model_agrees_with_modelfit(tmp_path, codes, swing, prf):
         residual_deg=0.0,
     )
     gaps = modelfit.gap_errors(fit, codes)
-    expected = modelfit.model_gain(-2.5, 8.0, 9.0, -14.0, 3.0, swing, prf, modelfit.coherence(gaps))
+    expected = modelfit.model_gain(TRUE_GAIN, 8.0, swing, prf, modelfit.coherence(gaps))
     assert gain == pytest.approx(float(expected), abs=1e-4)
     worst = max((e for pair in gaps for e in pair), key=abs)
     assert err == pytest.approx(worst, abs=1e-6)
