@@ -51,8 +51,11 @@ DEFAULTS = {
     "cmp_width": 0.2e-3,
     "cg0": -3.0,
     "swing_ref": 8.0,
-    "swing_knee": 3.0,
-    "psat_dbm": -5.0,
+    "swing_knee": 7.0,
+    "swing_slope": 20.0,
+    "swing_curvature": 0.0,
+    "psat_dbm": -14.0,
+    "psat_sharpness": 3.0,
 }
 
 
