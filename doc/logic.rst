@@ -4,8 +4,7 @@ Calibration logic
 ``rtl/calib_fsm.sv`` sets the twelve-step codes of the four 45-degree adders at
 power-up. It runs the two-pass binary search of ``rodoc/search.py``, one
 quadrant after the other, on the detector's comparator, and then holds the codes
-it kept. This page gives its operation, ports and timing, the three benches that
-judge it, and their figures.
+it kept.
 
 Operation
 ---------
@@ -88,7 +87,7 @@ A decision lasts eight clocks, 80 ns from one code step to the next. The code
 changes at a clock edge; the synchroniser's first stage samples cmp at the sixth
 edge after it, and the decision is taken at the eighth, so the detector has
 60 ns to settle (less the pins' own delay). The ``detector_settling`` row
-allows 80 ns; the detector's worst measured figure is 24.7 ns (slow_hot).
+allows those 60 ns; the detector's worst measured figure is 24.7 ns (slow_hot).
 
 From the rise of ``det_en`` to ``done``: one lead decision and 32 decisions,
 264 clocks, 2.64 us. From ``start``: three clocks to the request, then whatever
@@ -123,7 +122,7 @@ rise of ``det_en`` and a search under 3 us. Every decision of the model cases
 is at least 1 mV from the comparator's threshold, well past what the 10 ns
 filter leaves of the last step after 60 ns.
 
-What d_cosim with Icarus allows here, found on the way: a second ivlng
+Limits of d_cosim with Icarus met here: a second ivlng
 instance in one run crashes ngspice; a port wider than 32 bits hangs ivlng; one
 instance with more than about 400 digital connections (eight pairs) stops
 ngspice while it reads the deck, and so does one bridge with every pin; a
