@@ -344,11 +344,11 @@ PARAMETERS = {
 }
 
 
-def run_compiled(tmp_path, codes, swing, prf):
+def run_compiled(tmp_path, codes, swing, prf, parameters=PARAMETERS):
     source = modelfit.__file__.replace("rodoc/modelfit.py", "model/rodoc_phase.va")
     osdi = tmp_path / "rodoc_phase.osdi"
     subprocess.run(["openvaf", source, "-o", str(osdi)], check=True, capture_output=True)
-    (tmp_path / "fit.model").write_text(modelfit.model_card("fit", PARAMETERS))
+    (tmp_path / "fit.model").write_text(modelfit.model_card("fit", parameters))
     deck = [
         "* compiled model against modelfit",
         ".include fit.model",
@@ -385,3 +385,27 @@ def test_compiled_model_agrees_with_modelfit(tmp_path, codes, swing, prf):
     assert gain == pytest.approx(float(expected), abs=1e-4)
     worst = max((e for pair in gaps for e in pair), key=abs)
     assert err == pytest.approx(worst, abs=1e-6)
+
+
+@pytest.mark.parametrize("worse, sign", [(1, 1), (3, -1)])
+def test_compiled_model_reports_the_worse_adder_with_its_sign(tmp_path, worse, sign):
+    # adder 1 lags 2 degrees and adder 3 leads 3 degrees, or the other way round
+    lags = {"lag1": 2.0 * sign, "lag3": -3.0 * sign} if worse == 3 else {"lag1": 3.0 * sign, "lag3": -2.0 * sign}
+    parameters = {**PARAMETERS, "lag0": 0.0, "lag1": 0.0, "lag2": 0.0, "lag3": 0.0, "bow0": 0.0,
+                  "zero0": 0.0, "zero2": 0.0, "zero4": 0.0, "zero6": 0.0, **lags}
+    _, err = run_compiled(tmp_path, (6, 6, 6, 6), 8.0, -30.0, parameters)
+    expected = -3.0 * sign if worse == 3 else 3.0 * sign
+    assert err == pytest.approx(expected, abs=1e-6)
+
+
+def test_tap_source_delays_its_line():
+    from rodoc import model
+
+    template = modelfit.Template(LO, 1.5, (0.25, 0.03 * np.exp(2.4j), 0.015 * np.exp(-1.4j)))
+    delay = 3 * PERIOD / 8
+    source, resistor = model.tap_source("x", "tap", template, f"{delay:.6g}")
+    expression = source.split("v=", 1)[1]
+    time = np.linspace(0, 2 * PERIOD, 101)
+    value = eval(expression, {"cos": np.cos, "time": time})
+    assert np.allclose(value, template.value(time, delay), atol=1e-5)
+    assert resistor.split()[-1] == "35"
