@@ -4,9 +4,9 @@ Phase-domain model
 ``model/rodoc_phase.va`` describes RODOC without a carrier. Its inputs are the
 four calibration codes, the detector controls, the RF level in dBm and the LO
 swing at the core bases in units of kT/q. Its outputs are the comparator
-decision, the worst spacing error and the conversion gain in dB. The
-calibration FSM runs against it through d_cosim, and the yield bench draws
-its parameters. ``make model`` compiles it with OpenVAF into
+decision, the worst spacing error and the conversion gain in dB. It is meant
+for the calibration FSM's bench, through d_cosim, and for the yield bench,
+which draws its parameters. ``make model`` compiles it with OpenVAF into
 ``build/model/rodoc_phase.osdi``, which every simulation loads.
 
 The model bench (``python3 -m rodoc.model``, the ``model`` bench of
@@ -23,7 +23,7 @@ Port       Dir.  Use
 code0..3   in    code of adder k as a voltage, code/12 of vlogic
 sel0, sel1 in    watched quadrant k = sel0 + 2 sel1 (logic levels)
 swap       in    inverts the detector's slope
-det_en     in    detector on; its target is zero while det_en is low
+det_en     in    detector on, its target held at zero while low
 prf        in    RF available power in dBm (a voltage of -30 means -30 dBm)
 lo_swing   in    LO swing at the core bases in kT/q
 cmp        out   comparator, 0 to vlogic
@@ -132,7 +132,7 @@ Parameters and how they are fitted
      - the same
    * - zero0, 2, 4, 6
      - deg
-     - lags of the 0-degree lines; their mean is zero
+     - lags of the 0-degree lines, with a mean of zero
      - LO-path run at code 6
    * - det_gain
      - V/deg
@@ -164,7 +164,7 @@ Parameters and how they are fitted
      - LO-path run at code 6
    * - swing_knee
      - kT/q
-     - lowest swing of the fit; below it the drive falls as x^4
+     - lowest swing of the fit, below which the drive falls as x^4
      - smallest swing of the core runs
    * - swing_slope, swing_curvature
      - dB, dB
@@ -356,6 +356,48 @@ replica's coupler at the size of the core coupler. The same command at tt, in
 a copy of commit ebdf289 with the patch applied, gave a chain gain of
 -4.21 dB against the model's -1.56 dB, so cg_error_db was 2.65 dB and
 model_agreement failed. The other corners were not run with the fault.
+
+Compression of the chain
+------------------------
+
+``make compression`` (outside CI) fits the model at tt as the bench does and
+then runs the whole chain at six RF levels. One run on commit 74e6476 gave
+the figures below, in 30.1 CPU-minutes. The chain's P1dB, referred to its
+gain at -30 dBm, is -14.17 dBm against the model's -14.00 dBm. The chain
+first rises by 0.30 dB from -30 to -20 dBm, which Rapp's law cannot follow,
+and the model stays 0.10 to 0.41 dB above the chain at every level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - RF level (dBm)
+     - Chain (dB)
+     - Model (dB)
+     - Model less chain (dB)
+   * - -30
+     - -2.958
+     - -2.545
+     - +0.414
+   * - -20
+     - -2.661
+     - -2.564
+     - +0.097
+   * - -16
+     - -3.032
+     - -2.854
+     - +0.178
+   * - -13
+     - -4.548
+     - -4.136
+     - +0.412
+   * - -10
+     - -7.072
+     - -6.668
+     - +0.404
+   * - -7
+     - -9.963
+     - -9.595
+     - +0.368
 
 Known limits
 ------------
