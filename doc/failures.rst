@@ -293,3 +293,35 @@ Detector settling row longer than the FSM waits
 The project's ``detector_settling`` row allowed 80 ns, the decision time, but
 the FSM's synchroniser samples cmp six clocks after a code step. The row now
 allows 60 ns. The worst figure before the change was 24.7 ns (slow_hot).
+
+Chain gain read before the core settles
+---------------------------------------
+An npn13G2 of Nx=1 has a self-heating time constant of about 4.7 ns in the
+kit's model, and the core's bias nodes (the RF pair's base level and the group
+nodes) drift for more than 5 ns after the LO starts. At tt the chain read
+-2.69 dB over 1.5 to 2.5 ns and -2.96 dB over 2 to 3 ns, and the core alone
+lost another 0.3 dB from 2 to 4 ns (scratch runs of the model's core bench).
+The ``chain`` and ``calibrated`` gains are taken 2 to 3 ns after the LO starts
+and are probably optimistic by a few tenths of a dB. The model's fit uses the
+same timing, so the agreement row compares like with like. Not fixed: a
+settled reading needs a transient about twice as long.
+
+Core gain that depends on the LO waveform
+-----------------------------------------
+The first model took the conversion gain against the LO swing alone, and the
+core bench driven from a 35 Ohm tap source read 1.75 dB above the chain at the
+same swing. Raising the fourth harmonic at the core bases from 1.8 to 2.3 mV
+raised the gain by 0.56 dB, and the LO-path runs at 1.5 ps steps give the taps'
+fourth harmonic about 9% low. The core bench now replays the LO path's tap
+waveform, corrected harmonic by harmonic until the taps carry it within 0.3%,
+and the gain law is a quadratic in the log of the swing. At fast_cold the
+model still reads 0.9 dB under the chain.
+
+Compression and swing laws too soft
+-----------------------------------
+The model's first gain law (tanh of the swing) could rise at most 8.7 dB a
+neper, while the core rises about 21 dB a neper at tt and falls 7 dB a neper at
+fast_cold, where the LO overdrives it. Its first compression law (tanh of the
+RF amplitude) was also too soft: the core compresses 1 dB at -14 dBm and 6 dB
+at -8 dBm at tt. The model now has a quadratic swing law and Rapp's
+compression law.
