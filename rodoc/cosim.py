@@ -386,6 +386,22 @@ def spiceinit(osdi=OSDI):
     return f"set num_threads=1\nosdi {osdi}\n"
 
 
+# ngspice with d_cosim reads uninitialised heap memory in the digital code models (valgrind
+# shows it), and some decks crash at load time, depending only on the memory layout: an empty
+# HOME in CI was enough. Each run gets a small fixed environment, and a run killed by a signal
+# is tried again with the environment one variable longer, three times at most.
+ATTEMPTS = 3
+
+
+def _ngspice(deck_name, folder):
+    for attempt in range(ATTEMPTS):
+        env = {"PATH": os.environ.get("PATH", ""), "OMP_NUM_THREADS": "1", "RODOC_LAYOUT": "x" * (8 * attempt)}
+        process = _run(["ngspice", "-b", deck_name], cwd=folder, env=env)
+        if process.returncode >= 0:
+            break
+    return process
+
+
 def run_batch(sets, drives, vlogic, folder, name, settle_clocks=SETTLE_CLOCKS, clock="pulse"):
     """One ngspice run of up to MAX_PAIRS pairs; returns their Searches."""
     if not 0 < len(sets) <= MAX_PAIRS:
@@ -398,7 +414,7 @@ def run_batch(sets, drives, vlogic, folder, name, settle_clocks=SETTLE_CLOCKS, c
     vvp = compile_fsm(folder, len(sets), settle_clocks, name)
     path = folder / f"{name}.sp"
     path.write_text(deck(sets, drives, vlogic, vvp.name, settle_clocks, clock))
-    process = _run(["ngspice", "-b", path.name], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    process = _ngspice(path.name, folder)
     log = process.stdout + process.stderr
     (folder / f"{name}.log").write_text(log)
     # a top that Icarus cannot load leaves ngspice running with d_cosim's port counts mismatched

@@ -1,3 +1,4 @@
+import subprocess
 import re
 
 import pytest
@@ -171,3 +172,27 @@ def test_each_run_compiles_its_own_top(tmp_path):
 def test_err_reads_as_the_yield_bench_asks():
     (result,) = read(PASSES + MEASURES, 1, 1.2)
     assert result.err == result.err_deg == pytest.approx(0.4)
+
+
+def test_ngspice_is_tried_again_only_when_killed(monkeypatch):
+    calls = []
+
+    def fake(command, **options):
+        calls.append(options["env"])
+        code = -11 if len(calls) < 2 else 0
+        return subprocess.CompletedProcess(command, code, "", "")
+
+    monkeypatch.setattr(cosim, "_run", fake)
+    assert cosim._ngspice("deck.sp", ".").returncode == 0
+    assert len(calls) == 2
+    assert "HOME" not in calls[0] and len(calls[1]["RODOC_LAYOUT"]) > len(calls[0]["RODOC_LAYOUT"])
+
+    calls.clear()
+    monkeypatch.setattr(cosim, "_run", lambda command, **options: calls.append(1) or subprocess.CompletedProcess(command, 1, "", ""))
+    assert cosim._ngspice("deck.sp", ".").returncode == 1
+    assert len(calls) == 1
+
+    calls.clear()
+    monkeypatch.setattr(cosim, "_run", lambda command, **options: calls.append(1) or subprocess.CompletedProcess(command, -11, "", ""))
+    assert cosim._ngspice("deck.sp", ".").returncode == -11
+    assert len(calls) == cosim.ATTEMPTS
