@@ -5,7 +5,7 @@ QUADRANT := signoff/quadrant.toml
 CROSSINGS := fast_hot_low,typ_passives_wcs,typ_passives_bcs,slow_cold_passives_bcs
 CROSSING_BENCHES := startup balun ppf quadrant lo_driver core detector_settling
 
-.PHONY: all setup generated layout model chain test pytest signoff tables crossings band-edges trimmed-20 mismatch-study compression clean
+.PHONY: all setup generated layout model chain test pytest signoff tables crossings band-edges trimmed-20 mismatch-study compression plots clean
 
 all: generated layout model
 
@@ -63,6 +63,10 @@ band-edges: layout
 trimmed-20: layout model
 	mkdir -p build
 	signoff sim $(CONFIG) trimmed --corner slow_hot --samples 20 -j 4 --out build/trimmed20 | tee build/trimmed20.txt
+
+# the datasheet's plots, from the last whole run
+plots:
+	$(PYTHON) -m rodoc.plots build/signoff/rodoc/spec doc
 
 # outside CI: per-adder sigma with the mismatch draw on in one block at a time
 mismatch-study:

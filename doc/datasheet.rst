@@ -99,27 +99,225 @@ Ports
 Modes
 -----
 
-In operation det_en is low, the codes hold, and the detector's cells and taps stay biased, so no line's load changes between calibration and operation. At power-up the SoC raises start once vcc is at least 2.3 V and the LO is present. The FSM waits for bias_ok to have been high for 512 clocks (a fall restarts the count), sets every code to 6, raises det_en one decision early, and searches quadrants 0 to 3. A loss of bias_ok during a search stops it, returns the codes to 6 and runs the search again once bias_ok has settled. A pass that ends at code 0 or 12 sets range_end, which tells the SoC that the adder's error was beyond the trim range. The supply current is 1 mA higher during calibration (comparator and mux).
+In operation det_en is low, the codes hold, and the detector's cells and taps stay biased, so no line's load changes between calibration and operation. At power-up the SoC raises start once vcc is at least 2.3 V and the LO is present. The FSM waits for bias_ok to have been high for 512 clocks (a fall restarts the count), sets every code to 6, raises det_en one decision early, and searches quadrants 0 to 3. A loss of bias_ok during a search stops it, returns the codes to 6 and runs the search again once bias_ok has settled. A pass that ends at code 0 or 12 sets range_end, which tells the SoC that the adder's error was beyond the trim range. The supply current during calibration is within 1 mA of that in operation (86.9 against 87.9 mA at tt, ``chain``).
 
 Electrical characteristics
 --------------------------
 
-SOURCE_AND_TABLE
+Every figure below comes from the whole run of ``.ci/run`` on commit 4263349 in a clean clone (both sign-off configurations SIGNOFF OPEN), except the yield, which comes from the whole run on commit YIELD_COMMIT. The transistor figures are from the schematics with the drawn quadrant simulated from its extraction. The model's figures use parameters that its bench fitted from transistor runs at the same corner. The noise figure is an estimate from .noise at frozen LO phases, because ngspice has no periodic noise analysis.
+
+.. list-table:: Every row at the four corners (tt, slow_hot, slow_cold, fast_cold)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - Limit
+     - Unit
+     - Source
+     - Bench
+   * - Conversion gain, -30 dBm RF, mid-scale codes
+     - -2.96
+     - -6.90
+     - -1.76
+     - -4.82
+     - at least -7 dB
+     - dB
+     - schematic, extracted quadrant
+     - chain
+   * - Conversion gain, searched codes
+     - -2.96
+     - -6.89
+     - -1.76
+     - -4.82
+     - at least -7 dB
+     - dB
+     - schematic, extracted quadrant
+     - calibrated
+   * - Worst-adder spacing error, searched codes
+     - 0.76
+     - 0.99
+     - 0.73
+     - 1.15
+     - at most 2 deg
+     - deg
+     - schematic, extracted quadrant
+     - calibrated
+   * - Worst-adder spacing error, 5 mismatch seeds
+     - 
+     - 1.74 to 3.46 (3 over)
+     - 
+     - 
+     - at most 2 deg (unmet)
+     - deg
+     - schematic, extracted quadrant
+     - trimmed
+   * - Before-trim spread, 20 seeds, mean +/- 3 sigma
+     - 
+     - -8.6 to +9.0
+     - 
+     - 
+     - stretch, +/-5 deg (unmet)
+     - deg
+     - schematic, extracted quadrant
+     - untrimmed
+   * - Calibration range, worst adder and side
+     - 5.95
+     - 5.79
+     - 5.33
+     - 6.18
+     - at least 5 deg
+     - deg
+     - schematic, extracted quadrant
+     - trim_range
+   * - Largest calibration step
+     - 1.14
+     - 1.21
+     - 1.07
+     - 1.11
+     - at most 1.25 deg
+     - deg
+     - schematic, extracted quadrant
+     - trim_range
+   * - LO-to-IF isolation
+     - 49.9
+     - 50.7
+     - 48.3
+     - 52.8
+     - at least 40 dB
+     - dB
+     - schematic, extracted quadrant
+     - calibrated
+   * - Supply current at 2.5 V, det_en low
+     - 87.9
+     - 
+     - 
+     - 
+     - at most 80 mA at tt (unmet)
+     - mA
+     - schematic, extracted quadrant
+     - chain
+   * - Largest npn13G2 Vce at 2.7 V, -12 dBm RF
+     - 1.436
+     - 1.465
+     - 1.489
+     - 1.456
+     - at most 1.5 V
+     - V
+     - schematic, extracted quadrant
+     - stress
+   * - Phase margin, worst feedback loop
+     - 73.6
+     - 75.7
+     - 74.4
+     - 72.0
+     - at least 45 deg
+     - deg
+     - schematic
+     - stability
+   * - Bias after a slow ramp over forced start
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+     - 0.95 to 1.05
+     - 
+     - schematic
+     - startup
+   * - Detector decision time (project row)
+     - 17.1
+     - 24.7
+     - 23.9
+     - 12.0
+     - at most 60 ns
+     - ns
+     - schematic
+     - detector_settling
+   * - Model less transistors, conversion gain
+     - +0.41
+     - -0.07
+     - -0.07
+     - -0.90
+     - within 1 dB
+     - dB
+     - model against schematic
+     - model
+   * - Input 1 dB compression point
+     - -14.0
+     - -10.3
+     - -15.9
+     - -17.9
+     - stretch, at least -12 dBm (unmet)
+     - dBm
+     - model
+     - model
+   * - Calibration yield, 500 draws
+     - Y_TT
+     - Y_SH
+     - Y_SC
+     - Y_FC
+     - at least 95% (unmet)
+     - %
+     - model and FSM, spreads from schematic runs
+     - yield
+   * - DSB noise figure (estimate)
+     - 25.2
+     - 29.8
+     - 23.3
+     - 25.6
+     - stretch, at most 16 dB (unmet)
+     - dB
+     - schematic, frozen-phase .noise
+     - noise
+
+.. list-table:: Logic, no corners
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+     - Bench
+   * - FSM failures against the model through d_cosim
+     - 0
+     - 0
+     - fsm
+   * - Output bits X or Z after reset (Icarus)
+     - 0
+     - 0
+     - fsm_reset
+   * - Worst slack at the slow corner, routed, 5% derate
+     - 0.274 ns (hold; setup 4.99 ns)
+     - at least 0
+     - flow
+   * - Worst slack at the fast corner, routed, 5% derate
+     - 0.114 ns (hold; setup 7.24 ns)
+     - at least 0
+     - flow
+   * - Detailed-route violations
+     - 0
+     - 0
+     - flow
+
+The supply current with det_en high (calibration) is 86.9 mA at tt. The LO swing at the core bases is 208, 183, 139 and 190 mV at the four corners (8.06, 5.78, 6.92 and 9.48 kT/q). The drawn quadrant alone, between the real polyphase outputs and the drivers' inputs, gives a calibration range of QUAD_RANGE (``quadrant`` bench of the drawn quadrant's configuration, same run). Over 20 seeds at slow_hot the trimmed spacing error was 1.20 to 5.17 degrees, with 4 seeds within 2 degrees (``make trimmed-20``, ``doc/sweeps.rst``).
 
 Plots
 -----
 
+The plots are drawn by ``make plots`` (``rodoc/plots.py``) from the run folders of the whole run on commit 4263349, and the layout by ``layout/plot.py`` from the quadrant's GDS.
+
 .. figure:: spacing_search.png
 
-   Gap errors of the eight lines at mid-scale codes (the search's first reading) and at the searched codes, at each corner (``calibrated``, RUN_NAME).
+   Gap errors of the eight lines at mid-scale codes (the search's first reading) and at the searched codes, at each corner (``calibrated``, whole run on commit 4263349).
 
 .. figure:: phase_code.png
 
-   The 0-to-45 gap against code, the mean of the four adders at each corner (``trim_range``, RUN_NAME).
+   The 0-to-45 gap against code, the mean of the four adders at each corner (``trim_range``, whole run on commit 4263349).
 
 .. figure:: gain_corners.png
 
-   Conversion gain at mid-scale codes, at the searched codes and from the model, at each corner (RUN_NAME).
+   Conversion gain at mid-scale codes, at the searched codes and from the model, at each corner (whole run on commit 4263349).
 
 .. figure:: quadrant_layout.png
 
@@ -128,4 +326,11 @@ Plots
 Open items
 ----------
 
-OPEN_ITEMS
+The rows below are unmet, and ``signoff/pending`` lists each with its best figure.
+
+- Supply current: 87.9 mA at tt against 80 mA. The LO drivers take 42 mA of it, and the polyphase followers, the quadrants and the IF buffer most of the rest.
+- Spacing error with mismatch and calibration yield: the lines carry 1.2 to 1.6 degrees sigma each before trim and the detector leaves 1.6 to 3.0 degrees sigma of uncancelled skew (``yield``), so about a quarter of the draws end within 2 degrees. Trimmable 0-degree lines and a detector whose neighbours exchange selectors between the passes are the next steps, and both change the architecture.
+- Input compression point (model) and DSB noise figure (estimate), both stretch rows: the RF quad's shot noise and the core's headroom set them.
+- The whole sign-off takes over 30 minutes on 8 cores and over 200 CPU-minutes.
+
+The search assumes that the SoC raises start only with the supply and the LO present. The gain figures are read 2 to 3 ns after the LO starts, while the core's self-heating still settles, so they are probably optimistic by a few tenths of a dB (``doc/failures.rst``).

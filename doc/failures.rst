@@ -325,3 +325,15 @@ fast_cold, where the LO overdrives it. Its first compression law (tanh of the
 RF amplitude) was also too soft: the core compresses 1 dB at -14 dBm and 6 dB
 at -8 dBm at tt. The model now has a quadratic swing law and Rapp's
 compression law.
+
+ngspice crashing while it read a co-simulation deck
+---------------------------------------------------
+The yield bench stopped at slow_hot, slow_cold and fast_cold in the whole run
+on commit 4263349: ngspice crashed (signal 11) while it read the first batch of
+draws, before the simulation started. The same decks ran when started again by
+hand with the usual environment, and crashed with an empty HOME. Under valgrind
+the digital code models read uninitialised heap memory, so the crash depends
+only on the memory layout. The co-simulation runs now get a small fixed
+environment (PATH alone), and a run killed by a signal is started again with
+one environment variable longer, three times at most; any other failure, and a
+third crash, still fail the bench.

@@ -108,7 +108,7 @@ def plot_gain(run, out):
     model = []
     for corner in CORNERS:
         log = run / "model" / corner / "command.log"
-        model.append(printed(log, "cg_model_db") if log.is_file() else np.nan)
+        model.append(printed(log, "model_cg_db"))
     for index, (row, label) in enumerate(series):
         heights = [table.get((row, corner), np.nan) for corner in CORNERS]
         axis.bar(positions + (index - 1) * 0.27, heights, 0.27, label=label)

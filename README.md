@@ -8,16 +8,16 @@ lo_in --pad--balun--ppf--+--quadrant 0--+                          +--detector--
                          +--quadrant 2--+        |
                          +--quadrant 3--+        |
 rf_p/rf_n --rf_match----------------------------shm_core--if_buffer--if_p/if_n
-bias --> every HBT stage, bias_ok                    codes cal0..cal3, sel, swap, det_en (pins)
+bias --> every HBT stage, bias_ok        rtl/calib_fsm.sv --> cal0..cal3, sel, swap, det_en
 ```
 
-The circuits are hand-written SPICE subcircuits in `circuits/`, one leaf block a file; `lo_path.sp` and `rodoc.sp` are the two levels above them. The HBT stages run from 2.3 to 2.7 V and the code logic from 1.2 V. One quadrant (a 0-degree and a 45-degree adder with their calibration arrays) is drawn in common centroid by `layout/quadrant.py`, and every LO-path bench simulates its extracted netlist. The calibration codes are still pins; the FSM and the phase-domain model come later.
+The circuits are hand-written SPICE subcircuits in `circuits/`, one leaf block a file; `lo_path.sp` and `rodoc.sp` are the two levels above them. The HBT stages run from 2.3 to 2.7 V and the code logic from 1.2 V. One quadrant (a 0-degree and a 45-degree adder with their calibration arrays) is drawn in common centroid by `layout/quadrant.py`, and every LO-path bench simulates its extracted netlist. The calibration FSM is synthesisable SystemVerilog in `rtl/`, and a phase-domain model of the whole IP without carrier is Verilog-A in `model/`, compiled by OpenVAF. `doc/datasheet.rst` describes the IP as an SoC team integrates it.
 
 The LO drivers limit in three stages (two RC-degenerated gain stages and a PTAT limiter on rppd), so the LO swing at the core follows kT/q rather than the linear path's gain. The detector multiplies the taps in eight always-on Gilbert cells, two a quadrant, so no line sees its load change with sel, swap or det_en. Each cell has a straight and a crossed lower pair, and swap moves the cell's tail from one to the other: the product changes sign inside the cell, and the mean of the two search passes cancels the offsets of the loads, the tails, the mux and the comparator. The cells' switching offsets act like line delays and are not cancelled, which leaves 1.1 degrees sigma at slow_hot (`doc/detector.rst`).
 
 ## Results
 
-Figures from the transistor schematics, with the quadrant simulated from its extraction, in the whole run of `.ci/run` on commit da3081a in a clean clone (both configurations ended SIGNOFF OPEN). Each row and its state at every corner are written to `build/signoff/rodoc/spec/table.md` by a run; unmet rows are listed with their best figures in `signoff/pending`.
+Figures from the whole run of `.ci/run` on commit 4263349 in a clean clone with an empty HOME (both configurations ended SIGNOFF OPEN, exit 0), transistor schematics with the quadrant simulated from its extraction, except where the bench says model or logic. `build/signoff/rodoc/spec/table.md` holds each row and its state at every corner after a run; unmet rows are listed with their best figures in `signoff/pending`.
 
 | Figure | tt | slow_hot | slow_cold | fast_cold | Limit | Bench |
 |---|---|---|---|---|---|---|
@@ -26,40 +26,51 @@ Figures from the transistor schematics, with the quadrant simulated from its ext
 | Spacing error, searched codes, worst adder | 0.76 deg | 0.99 deg | 0.73 deg | 1.15 deg | at most 2 deg | calibrated |
 | Spacing error with mismatch, 5 seeds | | 1.74 to 3.46 deg, 3 seeds over | | | at most 2 deg (unmet) | trimmed |
 | Repeat reading of the last codes, largest change | 0.10 step | 0.13 step | 0.17 step | 0.06 step | under 0.2 step (plan) | calibrated |
-| Repeat reading with mismatch, 5 seeds | | 0.11 to 0.16 step | | | under 0.2 step (plan) | trimmed |
-| Before-trim spread, 20 seeds | | -8.6 to +9.0 deg (mean +/- 3 sigma); per-adder sigma 1.35 to 1.76 deg | | | stretch, +/-5 deg | untrimmed |
+| Before-trim spread, 20 seeds | | -8.6 to +9.0 deg (mean +/- 3 sigma) | | | stretch, +/-5 deg | untrimmed |
 | Calibration range, worst adder and side | 5.95 deg | 5.79 deg | 5.33 deg | 6.18 deg | at least 5 deg | trim_range |
 | Largest calibration step | 1.14 deg | 1.21 deg | 1.07 deg | 1.11 deg | at most 1.25 deg | trim_range |
-| Calibration range, drawn quadrant alone (extracted) | 5.92 deg | | 5.15 deg (worst) | | at least 5 deg | quadrant |
+| Calibration range, drawn quadrant alone (extracted) | QUADRANT_ROW | at least 5 deg | quadrant |
 | LO-to-IF isolation, total 20 GHz power | 49.9 dB | 50.7 dB | 48.3 dB | 52.8 dB | at least 40 dB | calibrated |
-| Supply current, det_en low (high) | 87.9 (86.9) mA | 92.1 mA | 62.0 mA | 79.2 mA | at most 80 mA at tt (unmet) | chain |
-| LO swing at the core bases, worst line | 208 mV, 8.06 kT/q | 183 mV, 5.78 kT/q | 139 mV, 6.92 kT/q | 190 mV, 9.48 kT/q | within 15% of tt in kT/q (plan, unmet) | chain |
-| Limiter swing over its I*R, worst driver | 1.06 | 0.80 | 0.98 | 1.15 | at least 0.9 (plan, unmet) | chain |
+| Supply current, det_en low | 87.9 mA | | | | at most 80 mA at tt (unmet) | chain |
 | Largest npn13G2 Vce at 2.7 V, -12 dBm RF | 1.436 V | 1.465 V | 1.489 V | 1.456 V | at most 1.5 V | stress |
 | Phase margin, worst loop | 73.6 deg | 75.7 deg | 74.4 deg | 72.0 deg | at least 45 deg | stability |
-| Class-C loop, settling of a 10% reference step with the LO on | 0.80 ns | 1.05 ns | 1.00 ns | 0.55 ns | printed | stability |
-| Detector decision, filter and comparator | 17.1 ns | 24.7 ns | 23.9 ns | 12.0 ns | at most 80 ns (project row) | detector_settling |
+| Detector decision, filter and comparator | 17.1 ns | 24.7 ns | 23.9 ns | 12.0 ns | at most 60 ns (project row) | detector_settling |
 | Bias after a 10 us ramp over forced start | 1.000 | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 | startup |
+| Model against transistors, conversion gain | 0.41 dB | 0.07 dB | 0.07 dB | 0.90 dB | at most 1 dB | model |
+| Input 1 dB compression point (model) | -14.0 dBm | -10.3 dBm | -15.9 dBm | -17.9 dBm | stretch, at least -12 dBm (unmet) | model |
+| Calibration yield, 500 draws (model and FSM) | YIELD_ROW | at least 95% (unmet) | yield |
+| DSB noise figure, an estimate from .noise at frozen LO phases | 25.2 dB | 29.8 dB | 23.3 dB | 25.6 dB | stretch, at most 16 dB (unmet) | noise |
 
-The bias core's loop has no unity crossing (its loop gain peaks at -8.6 to -8.7 dB over the corners), so the phase margin is that of the eight class-C loops, two of which (a 0-degree and a 45-degree line) the bench measures. The extracted quadrant's row holds at every corner, but `signoff` counts it as met on the schematic because the bench's source and load blocks are not drawn; that is a `tool:` row in `signoff/pending`. Before and after extraction, the spacing error at mid-scale codes at tt is 0.84 and 0.77 degree on the worst adder (0.77 to 0.84 and 0.69 to 0.77 over the four), from `signoff sim signoff/rodoc.toml untrimmed --corner tt` with and without `--schematic` on commit da3081a. The schematic quadrant has no wire loads of its own since it was drawn, so the "before" figure leaves out its wiring, which costs about 30% of the adder swing (`doc/failures.rst`).
+| Logic figure | Value | Limit | Bench |
+|---|---|---|---|
+| Failures of the FSM against the model (d_cosim) | 0 | 0 | fsm |
+| Output bits unknown after reset (Icarus) | 0 | 0 | fsm_reset |
+| Worst slack, slow corner, routed, 5% derate | 0.274 ns (hold) | at least 0 | flow |
+| Worst slack, fast corner, routed, 5% derate | 0.114 ns (hold) | at least 0 | flow |
+| Detailed-route violations | 0 | 0 | flow |
 
-The whole run took 35.7 minutes on 8 cores and 223 CPU-minutes (user time of `.ci/run`), against the 30 minutes and 150 CPU-minutes aimed at. Its longest job was `calibrated` at fast_cold, 17.4 minutes with all eight cores busy. A second whole run in a fresh clone, on commit e65c22f (a refactor of how the search benches read vdd_logic, and two tests), gave every row the same figure, both configurations SIGNOFF OPEN again, in 38.9 minutes and 223 CPU-minutes.
+The supply current with det_en high (calibration) is 86.9 mA at tt. The LO swing at the core bases is 208, 183, 139 and 190 mV (8.06, 5.78, 6.92 and 9.48 kT/q), and the limiter reaches 1.06, 0.80, 0.98 and 1.15 of its I*R at tt, slow_hot, slow_cold and fast_cold (`chain`); the plan's 15% band and 0.9 are missed at slow_hot and fast_cold. The three planted faults (a calibration cell with its steering drains exchanged, the kept code rounded up, the class-C replica's coupler drawn at the core coupler's size) were each caught by their rows in the same run. Outside CI, the 20-seed trimmed run, the LO band edges and the compression sweep are recorded in `doc/sweeps.rst` and `doc/model.rst`.
+
+The bias core's loop has no unity crossing, so the phase margin is that of the eight class-C loops, two of which (a 0-degree and a 45-degree line) the bench measures. The extracted quadrant's row holds at every corner, but `signoff` counts it as met on the schematic because the bench's source and load blocks are not drawn; that is a `tool:` row in `signoff/pending`. Before and after extraction, the spacing error at mid-scale codes at tt is 0.84 and 0.77 degree on the worst adder, from `signoff sim signoff/rodoc.toml untrimmed --corner tt` with and without `--schematic` on commit da3081a.
+
+RUN_TIMES
 
 ## Getting started
 
-On a fresh machine of this kind (ngspice, KLayout, Magic, Netgen, the IHP kit under `PDK_ROOT` and `signoff` installed):
+On a fresh machine of this kind (ngspice with its Icarus bridge, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the flow scripts under `FLOW_HOME`, KLayout, Magic, Netgen, the IHP kit under `PDK_ROOT` and `signoff` installed):
 
 ```
 make setup                 # virtual environment with the project's Python package and gdstk
 . .venv/bin/activate
 make layout                # build/layout/quadrant.gds from layout/quadrant.py
+make model                 # build/model/rodoc_phase.osdi from model/rodoc_phase.va (OpenVAF)
 make chain                 # whole chain at tt; prints cg_db, ivcc_ma, lo_swing_vt
 make test                  # pytest, then signoff run on both configurations
 ```
 
 `make test` is the project's test command, and `.ci/run` calls it. It runs the Python tests, builds the quadrant's GDS, and then `signoff run signoff/rodoc.toml` and `signoff run signoff/quadrant.toml`. The first simulates every bench at the four locked corners and judges each row of the IP; the second runs DRC, LVS and the extracted quadrant's own bench. `signoff` is a tool this project needs and does not contain (on this kind of machine it is installed as /usr/local/bin/signoff; `signoff help` describes it). Its last line is the verdict, and only SIGNOFF PASS is signed off. Until every row is met, a run ends SIGNOFF OPEN with every open item listed in `signoff/pending`.
 
-Outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (results in `doc/crossings.rst`), and `make mismatch-study` gives the per-adder spread with the mismatch draw on in one block at a time (`doc/mismatch_study.rst`).
+Outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (results in `doc/crossings.rst`), `make mismatch-study` gives the per-adder spread with the mismatch draw on in one block at a time (`doc/mismatch_study.rst`), `make band-edges` and `make trimmed-20` run the LO path at 18.75 and 20.75 GHz and the search over 20 seeds (`doc/sweeps.rst`), and `make compression` runs the chain at several RF levels against the model's compression point (`doc/model.rst`). `make fsm`, `make fsm-reset` and `make flow` run the logic benches outside `signoff`.
 
 ## Ports
 
@@ -76,25 +87,33 @@ Outside CI, `make crossings` runs each block's shortest bench at the crossings o
 | bias_ok | out | vdd_logic CMOS | reference current above half its value |
 | vcc, vdd_logic, gnd | supply | 2.3 to 2.7 V, 1.08 to 1.32 V | |
 
-A search may start only once vcc is at least 2.3 V and the LO is present; bias_ok alone does not say that the supply or the LO is valid. A new start repeats the search.
+A search may start only once vcc is at least 2.3 V and the LO is present; bias_ok alone does not say that the supply or the LO is valid. A new start repeats the search. The calibration FSM that drives these pins, and its own ports, are described in `doc/logic.rst` and `doc/datasheet.rst`.
 
 ## Benches
 
-CPU-minutes per bench from the whole run on commit da3081a, summed over its corners and seeds (each simulation ran on one core while all eight were busy, which stretches every run about twice against a quiet machine).
+CPU-minutes per bench from the whole run on commit 4263349, summed over its corners and seeds, taken from the span of each run's files (each simulation ran on one core while all eight were busy, which stretches every run against a quiet machine).
 
 | Bench | Kind | Figures | Runs | CPU-min | Longest run |
 |---|---|---|---|---|---|
-| chain | deck, `rodoc.post chain` | cg_db, ivcc_ma (det_en low), ivcc_calibration_ma, lo_swing_mv, lo_swing_vt, limiter_swing_ratio, vce_min_v, lo_if_isolation_db | 4 | 22.8 | 7.6 min |
-| calibrated | command, `rodoc.lopath calibrated` | threshold sweeps, the two-pass search of all four quadrants in one transient, holds at the codes found, then the chain at those codes | 4 | 55.3 | 17.4 min |
-| trimmed | command, `rodoc.lopath trimmed` | the search and holds only, 5 seeds at slow_hot; each adder's searched code, code of least FFT error and (first - second)/2 | 5 | 39.2 | 8.4 min |
-| untrimmed | command, `rodoc.lopath untrimmed` | error_deg at mid-scale codes, third harmonics, I/Q error, 20 seeds at slow_hot | 20 | 23.0 | 1.5 min |
-| trim_range | command, `rodoc.lopath trim_range` | range_deg, step_max_deg, step_min_deg, all thirteen codes in one transient | 4 | 15.2 | 4.3 min |
-| stress | deck, `rodoc.post stress` | vce_max_v over every npn13G2, detector on and off, at 2.7 V | 4 | 29.0 | 8.6 min |
-| stability | deck, `rodoc.post stability` | loop gain of each loop from two AC injections, phase_margin_deg; reference step with the LO on | 4 | 13.5 | 3.8 min |
-| detector_settling | deck | settle_ns, filter and comparator without carrier | 4 | 0.8 | 0.2 min |
+| chain | deck, `rodoc.post chain` | cg_db, ivcc_ma (det_en low), ivcc_calibration_ma, lo_swing_mv, lo_swing_vt, limiter_swing_ratio, vce_min_v, lo_if_isolation_db | 4 | 27.0 | 8.8 min |
+| calibrated | command, `rodoc.lopath calibrated` | threshold sweeps, the two-pass search of all four quadrants in one transient, holds at the codes found, then the chain at those codes | 4 | 65.0 | 19.6 min |
+| trimmed | command, `rodoc.lopath trimmed` | the search and holds only, 5 seeds at slow_hot | 5 | 45.3 | 9.4 min |
+| untrimmed | command, `rodoc.lopath untrimmed` | error_deg at mid-scale codes, third harmonics, I/Q error, 20 seeds at slow_hot | 20 | 23.1 | 1.3 min |
+| trim_range | command, `rodoc.lopath trim_range` | range_deg, step_max_deg, all thirteen codes in one transient | 4 | 18.2 | 5.4 min |
+| stress | deck, `rodoc.post stress` | vce_max_v over every npn13G2, detector on and off, at 2.7 V | 4 | 30.2 | 9.3 min |
+| stability | deck, `rodoc.post stability` | loop gain of each loop from two AC injections, phase_margin_deg; reference step with the LO on | 4 | 14.1 | 3.7 min |
+| detector_settling | deck | settle_ns, filter and comparator without carrier | 4 | 0.7 | 0.2 min |
 | startup | deck | settled_ratio | 4 | 0.3 | 0.1 min |
-| fault exchanged_cell | trim_range on a patched copy | the range rows must fail | 4 | 13.5 | 4.0 min |
-| quadrant (quadrant.toml) | deck, `rodoc.quadrant_post` | range_deg, step_max_deg of the extracted quadrant | 4 | 10.3 | 3.0 min |
+| model | command, `rodoc.model` | block runs (LO path, detector, core), the fit, the chain at mid-scale codes, the model: cg_error_db, p1db_dbm | 4 | 35.6 | 10.8 min |
+| yield | command, `rodoc.calibration_yield` | threshold sweeps, a nominal and two mismatch receiver runs, 500 draws through the FSM and the model: pass_pct | 4 | YIELD_CPU | YIELD_LONGEST |
+| noise | command, `rodoc.noise` | frozen-phase .noise of the core at 32 LO phases and its own conversion gain: nf_dsb_db (estimate) | 4 | 6.9 | 1.8 min |
+| fsm | command, `rodoc.fsm`, no corners | failures of the FSM against the model through d_cosim | 1 | 0.2 | 0.2 min |
+| fsm_reset | command, `rodoc.fsm_reset`, no corners | unknown_outputs in Icarus | 1 | 0.0 | 0.0 min |
+| flow | command, `rodoc.flow`, no corners | slack_slow_ns, slack_fast_ns, route_violations (OpenROAD on two threads) | 1 | 3.1 (wall) | 3.1 min |
+| fault exchanged_cell | trim_range on a patched copy | the range rows must fail | 4 | 13.9 | 4.0 min |
+| fault replica_coupler | model on a patched copy | model_agreement must fail | 4 | 31.8 | 10.0 min |
+| fault kept_code_round_up | fsm on a patched copy | fsm_bench must fail | 1 | 0.2 | 0.2 min |
+| quadrant (quadrant.toml) | deck, `rodoc.quadrant_post` | range_deg, step_max_deg of the extracted quadrant | 4 | QUAD_CPU | QUAD_LONGEST |
 
 The command benches run ngspice on the sign-off tool's header and cells, one simulation at a time. The search runs the FSM's algorithm (`rodoc/search.py`) for all four quadrants in lockstep inside one transient: the control script stops after each decision, averages every quadrant's product over whole LO periods, compares it with that quadrant's threshold through the mux and comparator (found by DC sweeps at the same corner and seed), and alters the codes before it resumes. Both passes and a repeat reading of the last codes run in that transient, and the holds at the codes found follow with the detector off. LO-path runs without RF use trapezoidal steps of at most 1.5 ps at reltol 1e-3, which keep the line phases within 0.02 degree of a 0.25 ps, 1e-4 gear reference. The 81 GHz chain uses 0.5 ps trapezoidal steps, within 0.05 dB of the same reference; gear damps the 81 GHz tone and read 0.4 dB low at 0.5 ps.
 
@@ -103,11 +122,13 @@ The command benches run ngspice on the sign-off tool's header and cells, one sim
 | Folder | Contents |
 |---|---|
 | circuits/ | the SPICE subcircuits |
-| benches/ | sign-off decks, the test fixture, block testbenches in benches/blocks, the crossings configuration in benches/crossings |
+| benches/ | sign-off decks, the test fixture, block testbenches in benches/blocks, the FSM's wrappers in benches/fsm, configurations of the runs outside CI (crossings, sweeps, compression) |
 | layout/ | the quadrant's gdstk script and its plot |
-| rodoc/ | Python package: FFT phase extractor, figures, search, bench runners, loop gain, sizing-table generators, mismatch study |
+| rtl/ | the calibration FSM in SystemVerilog |
+| model/ | the phase-domain model in Verilog-A |
+| rodoc/ | Python package: FFT phase extractor, figures, search, bench runners, loop gain, model fit, yield, noise estimate, d_cosim harness, flow script, datasheet plots, sizing-table generators, mismatch study |
 | tests/ | pytest tests; tests/faults for the planted faults |
-| doc/ | design review, design failures, line budget, detector, layout, sizing tables |
+| doc/ | datasheet and its plots, design review, design failures, model, logic, yield, noise, long sweeps, line budget, detector, layout, sizing tables |
 | signoff/ | sign-off configurations, the locked limits, the pending list |
 
 The sizing tables in `doc/tables/` are generated from the kit's models by `make tables` and committed with their generator named in their first line. `benches/npn_nodes.inc` is generated from the circuits by `make generated`, and CI fails when it is stale. The quadrant's GDS is built by `make layout` and never committed; `doc/quadrant_layout.png` is drawn from it by `layout/plot.py`.
