@@ -474,20 +474,22 @@ def timed(function, *args, **kwargs):
 # ---- what a batch of searches costs (python3 -m rodoc.cosim [N] [--clock sine] [--jobs 4])
 
 
-def random_sets(count, seed=7):
-    """Model parameter sets like a mismatch draw: lags, steps, bows, offsets, skews and 0-degree lags."""
+def random_sets(count, seed=7, spread=1.0):
+    """Model parameter sets like a mismatch draw: lags, steps, bows, offsets, skews and 0-degree lags.
+
+    spread scales every sigma and the steps' distance from 1.05 degrees."""
     rng = random.Random(seed)
     sets = []
     for _ in range(count):
         params = {}
         for k in range(4):
-            params[f"lag{k}"] = rng.gauss(0, 1.6)
-            params[f"step{k}"] = rng.uniform(0.9, 1.2)
-            params[f"bow{k}"] = rng.gauss(0, 0.01)
-            params[f"offset{k}"] = rng.gauss(0, 3e-3)
-            params[f"skew{k}"] = rng.gauss(0, 0.5)
+            params[f"lag{k}"] = rng.gauss(0, 1.6 * spread)
+            params[f"step{k}"] = 1.05 + spread * rng.uniform(-0.15, 0.15)
+            params[f"bow{k}"] = rng.gauss(0, 0.01 * spread)
+            params[f"offset{k}"] = rng.gauss(0, 3e-3 * spread)
+            params[f"skew{k}"] = rng.gauss(0, 0.5 * spread)
         for z in (0, 2, 4, 6):
-            params[f"zero{z}"] = rng.gauss(0, 1)
+            params[f"zero{z}"] = rng.gauss(0, 1 * spread)
         sets.append(params)
     return sets
 

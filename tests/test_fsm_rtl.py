@@ -1,6 +1,5 @@
 """The FSM's RTL against the Python reference in Icarus alone: a comparator table from the formula."""
 
-import random
 import shutil
 import subprocess
 
@@ -68,23 +67,6 @@ def run(tmp_path, sets, stuck=None):
     return cosim.read(out, len(sets), 1.2, measured=False)
 
 
-def random_sets(count, seed):
-    rng = random.Random(seed)
-    sets = []
-    for _ in range(count):
-        params = {}
-        for k in range(4):
-            params[f"lag{k}"] = rng.gauss(0, 3)
-            params[f"step{k}"] = rng.uniform(0.6, 1.4)
-            params[f"bow{k}"] = rng.gauss(0, 0.02)
-            params[f"offset{k}"] = rng.gauss(0, 8e-3)
-            params[f"skew{k}"] = rng.gauss(0, 1)
-        for z in (0, 2, 4, 6):
-            params[f"zero{z}"] = rng.gauss(0, 1.5)
-        sets.append(params)
-    return sets
-
-
 def compare(results, sets, stuck=None):
     stuck = stuck or [None] * len(sets)
     for result, params, level in zip(results, sets, stuck):
@@ -97,7 +79,7 @@ def compare(results, sets, stuck=None):
 
 
 def test_random_sets_follow_the_reference(tmp_path):
-    sets = random_sets(150, seed=11)
+    sets = cosim.random_sets(150, seed=11, spread=2.0)
     results = run(tmp_path, sets)
     compare(results, sets)
     kept = {code for result in results for code in result.codes}
