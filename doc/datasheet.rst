@@ -104,7 +104,7 @@ In operation det_en is low, the codes hold, and the detector's cells and taps st
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the whole run of ``.ci/run`` on commit 4263349 in a clean clone (both sign-off configurations SIGNOFF OPEN), except the yield, which comes from the whole run on commit YIELD_COMMIT. The transistor figures are from the schematics with the drawn quadrant simulated from its extraction. The model's figures use parameters that its bench fitted from transistor runs at the same corner. The noise figure is an estimate from .noise at frozen LO phases, because ngspice has no periodic noise analysis.
+Every figure below comes from the whole run of ``.ci/run`` on commit 4263349 in a clean clone (both sign-off configurations SIGNOFF OPEN). The yield bench crashed at slow_hot, slow_cold and fast_cold in that run, before its first co-simulation started (``doc/failures.rst``). The transistor figures are from the schematics with the drawn quadrant simulated from its extraction. The model's figures use parameters that its bench fitted from transistor runs at the same corner. The noise figure is an estimate from .noise at frozen LO phases, because ngspice has no periodic noise analysis.
 
 .. list-table:: Every row at the four corners (tt, slow_hot, slow_cold, fast_cold)
    :header-rows: 1
@@ -254,10 +254,10 @@ Every figure below comes from the whole run of ``.ci/run`` on commit 4263349 in 
      - model
      - model
    * - Calibration yield, 500 draws
-     - Y_TT
-     - Y_SH
-     - Y_SC
-     - Y_FC
+     - 24.6
+     - crashed
+     - crashed
+     - crashed
      - at least 95% (unmet)
      - %
      - model and FSM, spreads from schematic runs
@@ -300,7 +300,7 @@ Every figure below comes from the whole run of ``.ci/run`` on commit 4263349 in 
      - 0
      - flow
 
-The supply current with det_en high (calibration) is 86.9 mA at tt. The LO swing at the core bases is 208, 183, 139 and 190 mV at the four corners (8.06, 5.78, 6.92 and 9.48 kT/q). The drawn quadrant alone, between the real polyphase outputs and the drivers' inputs, gives a calibration range of QUAD_RANGE (``quadrant`` bench of the drawn quadrant's configuration, same run). Over 20 seeds at slow_hot the trimmed spacing error was 1.20 to 5.17 degrees, with 4 seeds within 2 degrees (``make trimmed-20``, ``doc/sweeps.rst``).
+The supply current with det_en high (calibration) is 86.9 mA at tt. The LO swing at the core bases is 208, 183, 139 and 190 mV at the four corners (8.06, 5.78, 6.92 and 9.48 kT/q). The drawn quadrant alone, between the real polyphase outputs and the drivers' inputs, gives a calibration range of 5.83, 5.53, 5.15 and 5.92 degrees at the four corners (``quadrant`` bench of the drawn quadrant's configuration, same run). Over 20 seeds at slow_hot the trimmed spacing error was 1.20 to 5.17 degrees, with 4 seeds within 2 degrees (``make trimmed-20``, ``doc/sweeps.rst``).
 
 Plots
 -----

@@ -29,7 +29,7 @@ Figures from the whole run of `.ci/run` on commit 4263349 in a clean clone with 
 | Before-trim spread, 20 seeds | | -8.6 to +9.0 deg (mean +/- 3 sigma) | | | stretch, +/-5 deg | untrimmed |
 | Calibration range, worst adder and side | 5.95 deg | 5.79 deg | 5.33 deg | 6.18 deg | at least 5 deg | trim_range |
 | Largest calibration step | 1.14 deg | 1.21 deg | 1.07 deg | 1.11 deg | at most 1.25 deg | trim_range |
-| Calibration range, drawn quadrant alone (extracted) | QUADRANT_ROW | at least 5 deg | quadrant |
+| Calibration range, drawn quadrant alone (extracted) | 5.83 deg | 5.53 deg | 5.15 deg | 5.92 deg | at least 5 deg | quadrant |
 | LO-to-IF isolation, total 20 GHz power | 49.9 dB | 50.7 dB | 48.3 dB | 52.8 dB | at least 40 dB | calibrated |
 | Supply current, det_en low | 87.9 mA | | | | at most 80 mA at tt (unmet) | chain |
 | Largest npn13G2 Vce at 2.7 V, -12 dBm RF | 1.436 V | 1.465 V | 1.489 V | 1.456 V | at most 1.5 V | stress |
@@ -38,7 +38,7 @@ Figures from the whole run of `.ci/run` on commit 4263349 in a clean clone with 
 | Bias after a 10 us ramp over forced start | 1.000 | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 | startup |
 | Model against transistors, conversion gain | 0.41 dB | 0.07 dB | 0.07 dB | 0.90 dB | at most 1 dB | model |
 | Input 1 dB compression point (model) | -14.0 dBm | -10.3 dBm | -15.9 dBm | -17.9 dBm | stretch, at least -12 dBm (unmet) | model |
-| Calibration yield, 500 draws (model and FSM) | YIELD_ROW | at least 95% (unmet) | yield |
+| Calibration yield, 500 draws (model and FSM) | 24.6% | crashed | crashed | crashed | at least 95% (unmet) | yield |
 | DSB noise figure, an estimate from .noise at frozen LO phases | 25.2 dB | 29.8 dB | 23.3 dB | 25.6 dB | stretch, at most 16 dB (unmet) | noise |
 
 | Logic figure | Value | Limit | Bench |
@@ -53,7 +53,7 @@ The supply current with det_en high (calibration) is 86.9 mA at tt. The LO swing
 
 The bias core's loop has no unity crossing, so the phase margin is that of the eight class-C loops, two of which (a 0-degree and a 45-degree line) the bench measures. The extracted quadrant's row holds at every corner, but `signoff` counts it as met on the schematic because the bench's source and load blocks are not drawn; that is a `tool:` row in `signoff/pending`. Before and after extraction, the spacing error at mid-scale codes at tt is 0.84 and 0.77 degree on the worst adder, from `signoff sim signoff/rodoc.toml untrimmed --corner tt` with and without `--schematic` on commit da3081a.
 
-RUN_TIMES
+The whole run took 64.5 minutes on 8 cores and 347 CPU-minutes (user time of `.ci/run`), against the 30 minutes and 200 CPU-minutes aimed at. Its longest jobs were `yield` at tt (about 34 minutes) and `calibrated` at fast_cold (19.6 minutes), with all eight cores busy. In that run the `yield` bench crashed at slow_hot, slow_cold and fast_cold while ngspice read its first co-simulation deck (`doc/failures.rst`); the fix followed in commit 08d3ba1.
 
 ## Getting started
 
@@ -105,7 +105,7 @@ CPU-minutes per bench from the whole run on commit 4263349, summed over its corn
 | detector_settling | deck | settle_ns, filter and comparator without carrier | 4 | 0.7 | 0.2 min |
 | startup | deck | settled_ratio | 4 | 0.3 | 0.1 min |
 | model | command, `rodoc.model` | block runs (LO path, detector, core), the fit, the chain at mid-scale codes, the model: cg_error_db, p1db_dbm | 4 | 35.6 | 10.8 min |
-| yield | command, `rodoc.calibration_yield` | threshold sweeps, a nominal and two mismatch receiver runs, 500 draws through the FSM and the model: pass_pct | 4 | YIELD_CPU | YIELD_LONGEST |
+| yield | command, `rodoc.calibration_yield` | threshold sweeps, a nominal and two mismatch receiver runs, 500 draws through the FSM and the model: pass_pct | 4 | 67.6 | 33.7 min |
 | noise | command, `rodoc.noise` | frozen-phase .noise of the core at 32 LO phases and its own conversion gain: nf_dsb_db (estimate) | 4 | 6.9 | 1.8 min |
 | fsm | command, `rodoc.fsm`, no corners | failures of the FSM against the model through d_cosim | 1 | 0.2 | 0.2 min |
 | fsm_reset | command, `rodoc.fsm_reset`, no corners | unknown_outputs in Icarus | 1 | 0.0 | 0.0 min |
@@ -113,7 +113,7 @@ CPU-minutes per bench from the whole run on commit 4263349, summed over its corn
 | fault exchanged_cell | trim_range on a patched copy | the range rows must fail | 4 | 13.9 | 4.0 min |
 | fault replica_coupler | model on a patched copy | model_agreement must fail | 4 | 31.8 | 10.0 min |
 | fault kept_code_round_up | fsm on a patched copy | fsm_bench must fail | 1 | 0.2 | 0.2 min |
-| quadrant (quadrant.toml) | deck, `rodoc.quadrant_post` | range_deg, step_max_deg of the extracted quadrant | 4 | QUAD_CPU | QUAD_LONGEST |
+| quadrant (quadrant.toml) | deck, `rodoc.quadrant_post` | range_deg, step_max_deg of the extracted quadrant | 4 | 18.3 | 5.5 min |
 
 The command benches run ngspice on the sign-off tool's header and cells, one simulation at a time. The search runs the FSM's algorithm (`rodoc/search.py`) for all four quadrants in lockstep inside one transient: the control script stops after each decision, averages every quadrant's product over whole LO periods, compares it with that quadrant's threshold through the mux and comparator (found by DC sweeps at the same corner and seed), and alters the codes before it resumes. Both passes and a repeat reading of the last codes run in that transient, and the holds at the codes found follow with the detector off. LO-path runs without RF use trapezoidal steps of at most 1.5 ps at reltol 1e-3, which keep the line phases within 0.02 degree of a 0.25 ps, 1e-4 gear reference. The 81 GHz chain uses 0.5 ps trapezoidal steps, within 0.05 dB of the same reference; gear damps the 81 GHz tone and read 0.4 dB low at 0.5 ps.
 
