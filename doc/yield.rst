@@ -25,3 +25,42 @@ What it leaves out
 ------------------
 
 Two seeds give eight gap samples and four skew samples a corner, so each sigma is known to about 25%. The comparator's own mismatch offset is not drawn, because its threshold is taken once from the nominal sweeps. It cancels in the two passes like any offset after the multiplication, and matters only where a pass runs to the end of the range. Correlations between lines, such as a shared polyphase error, are not drawn, so every line is treated as independent.
+
+Results
+-------
+
+.. list-table:: Whole run on commit 4263349
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Line sigma (deg)
+     - 1.50
+     - 1.17
+     - 1.51
+     - 1.55
+   * - Uncancelled skew sigma (deg)
+     - 1.96
+     - 3.03
+     - 2.85
+     - 1.64
+   * - Offset sigma at the comparator (mV)
+     - 9.3
+     - 16.4
+     - 7.9
+     - 6.7
+   * - Detector slope (mV/deg of balance)
+     - 3.76
+     - 4.38
+     - 2.57
+     - 3.38
+   * - pass_pct (within 2 deg)
+     - 24.6
+     - crashed
+     - crashed
+     - crashed
+
+At tt the FSM kept the reference's codes in 98% of the draws (the others sit within 1 mV of a threshold), 15% of the draws ran a pass to the end of the range, and the 95th percentile of the residual was 4.1 degrees. The yield is far below the 95% that the specification asks, and the spreads say why: the uncancelled skew alone is worth about a degree of residual per adder, and the lines add as much again. The 20-seed transistor run at slow_hot (``doc/sweeps.rst``) agrees, with 4 seeds of 20 within 2 degrees. The three other corners crashed in ngspice before their first co-simulation in that run; ``doc/failures.rst`` gives the cause and the fix.
