@@ -104,7 +104,7 @@ In operation det_en is low, the codes hold, and the detector's cells and taps st
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the whole run of ``.ci/run`` on commit 4263349 in a clean clone (both sign-off configurations SIGNOFF OPEN). The yield bench crashed at slow_hot, slow_cold and fast_cold in that run, before its first co-simulation started (``doc/failures.rst``). The transistor figures are from the schematics with the drawn quadrant simulated from its extraction. The model's figures use parameters that its bench fitted from transistor runs at the same corner. The noise figure is an estimate from .noise at frozen LO phases, because ngspice has no periodic noise analysis.
+Every figure below comes from the whole run of ``.ci/run`` on commit 4263349 in a clean clone (both sign-off configurations SIGNOFF OPEN). The yield comes from a second whole run on commit 08d3ba1, because the yield bench crashed at three corners in the first, before its first co-simulation started (``doc/failures.rst``). The transistor figures are from the schematics with the drawn quadrant simulated from its extraction. The model's figures use parameters that its bench fitted from transistor runs at the same corner. The noise figure is an estimate from .noise at frozen LO phases, because ngspice has no periodic noise analysis.
 
 .. list-table:: Every row at the four corners (tt, slow_hot, slow_cold, fast_cold)
    :header-rows: 1
@@ -255,9 +255,9 @@ Every figure below comes from the whole run of ``.ci/run`` on commit 4263349 in 
      - model
    * - Calibration yield, 500 draws
      - 24.6
-     - crashed
-     - crashed
-     - crashed
+     - 10.8
+     - 10.4
+     - 32.0
      - at least 95% (unmet)
      - %
      - model and FSM, spreads from schematic runs

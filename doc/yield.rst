@@ -29,7 +29,7 @@ Two seeds give eight gap samples and four skew samples a corner, so each sigma i
 Results
 -------
 
-.. list-table:: Whole run on commit 4263349
+.. list-table:: Whole run on commit 08d3ba1
    :header-rows: 1
 
    * - Figure
@@ -59,8 +59,18 @@ Results
      - 3.38
    * - pass_pct (within 2 deg)
      - 24.6
-     - crashed
-     - crashed
-     - crashed
+     - 10.8
+     - 10.4
+     - 32.0
+   * - Draws with a pass at a range end (%)
+     - 15.0
+     - 38.4
+     - 49.8
+     - 9.8
+   * - FSM kept the reference's codes (%)
+     - 98.0
+     - 98.8
+     - 99.2
+     - 97.8
 
-At tt the FSM kept the reference's codes in 98% of the draws (the others sit within 1 mV of a threshold), 15% of the draws ran a pass to the end of the range, and the 95th percentile of the residual was 4.1 degrees. The yield is far below the 95% that the specification asks, and the spreads say why: the uncancelled skew alone is worth about a degree of residual per adder, and the lines add as much again. The 20-seed transistor run at slow_hot (``doc/sweeps.rst``) agrees, with 4 seeds of 20 within 2 degrees. The three other corners crashed in ngspice before their first co-simulation in that run; ``doc/failures.rst`` gives the cause and the fix.
+The FSM kept the Python reference's codes in 97.8 to 99.2% of the draws; the others have a decision within 1 mV of a threshold, where the model's filter and comparator width decide. The 95th percentile of the residual is 3.9 to 4.9 degrees. At the slow corners 38 to 50% of the draws run a pass to the end of the range, because the offset there is two to four times the slope's worth of a step. The yield is far below the 95% that the specification asks, and the spreads say why: the uncancelled skew alone is worth about a degree of residual per adder, and the lines add as much again. The 20-seed transistor run at slow_hot (``doc/sweeps.rst``) agrees, with 4 seeds of 20 within 2 degrees. In the whole run on commit 4263349 the same figures at tt came out, and the three other corners crashed in ngspice before their first co-simulation; ``doc/failures.rst`` gives the cause and the fix.

@@ -38,7 +38,7 @@ Figures from the whole run of `.ci/run` on commit 4263349 in a clean clone with 
 | Bias after a 10 us ramp over forced start | 1.000 | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 | startup |
 | Model against transistors, conversion gain | 0.41 dB | 0.07 dB | 0.07 dB | 0.90 dB | at most 1 dB | model |
 | Input 1 dB compression point (model) | -14.0 dBm | -10.3 dBm | -15.9 dBm | -17.9 dBm | stretch, at least -12 dBm (unmet) | model |
-| Calibration yield, 500 draws (model and FSM) | 24.6% | crashed | crashed | crashed | at least 95% (unmet) | yield |
+| Calibration yield, 500 draws (model and FSM), whole run on 08d3ba1 | 24.6% | 10.8% | 10.4% | 32.0% | at least 95% (unmet) | yield |
 | DSB noise figure, an estimate from .noise at frozen LO phases | 25.2 dB | 29.8 dB | 23.3 dB | 25.6 dB | stretch, at most 16 dB (unmet) | noise |
 
 | Logic figure | Value | Limit | Bench |
@@ -53,7 +53,7 @@ The supply current with det_en high (calibration) is 86.9 mA at tt. The LO swing
 
 The bias core's loop has no unity crossing, so the phase margin is that of the eight class-C loops, two of which (a 0-degree and a 45-degree line) the bench measures. The extracted quadrant's row holds at every corner, but `signoff` counts it as met on the schematic because the bench's source and load blocks are not drawn; that is a `tool:` row in `signoff/pending`. Before and after extraction, the spacing error at mid-scale codes at tt is 0.84 and 0.77 degree on the worst adder, from `signoff sim signoff/rodoc.toml untrimmed --corner tt` with and without `--schematic` on commit da3081a.
 
-The whole run took 64.5 minutes on 8 cores and 347 CPU-minutes (user time of `.ci/run`), against the 30 minutes and 200 CPU-minutes aimed at. Its longest jobs were `yield` at tt (about 34 minutes) and `calibrated` at fast_cold (19.6 minutes), with all eight cores busy. In that run the `yield` bench crashed at slow_hot, slow_cold and fast_cold while ngspice read its first co-simulation deck (`doc/failures.rst`); the fix followed in commit 08d3ba1.
+The whole run took 64.5 minutes on 8 cores and 347 CPU-minutes (user time of `.ci/run`), against the 30 minutes and 200 CPU-minutes aimed at. Its longest jobs were `yield` at tt (about 34 minutes) and `calibrated` at fast_cold (19.6 minutes), with all eight cores busy. In that run the `yield` bench crashed at slow_hot, slow_cold and fast_cold while ngspice read its first co-simulation deck (`doc/failures.rst`). The fix followed in commit 08d3ba1, and a second whole run in a fresh clone on that commit gave the yield at all four corners (the row above).
 
 ## Getting started
 
