@@ -73,4 +73,4 @@ Results
      - 99.2
      - 97.8
 
-The FSM kept the Python reference's codes in 97.8 to 99.2% of the draws; the others have a decision within 1 mV of a threshold, where the model's filter and comparator width decide. The 95th percentile of the residual is 3.9 to 4.9 degrees. At the slow corners 38 to 50% of the draws run a pass to the end of the range, because the offset there is two to four times the slope's worth of a step. The yield is far below the 95% that the specification asks, and the spreads say why: the uncancelled skew alone is worth about a degree of residual per adder, and the lines add as much again. The 20-seed transistor run at slow_hot (``doc/sweeps.rst``) agrees, with 4 seeds of 20 within 2 degrees. In the whole run on commit 4263349 the same figures at tt came out, and the three other corners crashed in ngspice before their first co-simulation; ``doc/failures.rst`` gives the cause and the fix.
+The FSM kept the Python reference's codes in 97.8 to 99.2% of the draws; the others have a decision within 1 mV of a threshold, where the model's filter and comparator width decide. The 95th percentile of the residual is 3.9 to 4.9 degrees. At the slow corners 38 to 50% of the draws run a pass to the end of the range, because the offset sigma there is worth three to four code steps of the detector slope. The yield is far below the 95% that the specification asks, and the spreads say why: the uncancelled skew alone is worth about a degree of residual per adder, and the lines add as much again. The 20-seed transistor run at slow_hot (``doc/sweeps.rst``) agrees, with 4 seeds of 20 within 2 degrees. In the whole run on commit 4263349 the same figures at tt came out, and the three other corners crashed in ngspice before their first co-simulation; ``doc/failures.rst`` gives the cause and the fix.
