@@ -105,7 +105,7 @@ CPU-minutes per bench from the whole run on commit 4263349, summed over its corn
 | detector_settling | deck | settle_ns, filter and comparator without carrier | 4 | 0.7 | 0.2 min |
 | startup | deck | settled_ratio | 4 | 0.3 | 0.1 min |
 | model | command, `rodoc.model` | block runs (LO path, detector, core), the fit, the chain at mid-scale codes, the model: cg_error_db, p1db_dbm | 4 | 35.6 | 10.8 min |
-| yield | command, `rodoc.calibration_yield` | threshold sweeps, a nominal and two mismatch receiver runs, 500 draws through the FSM and the model: pass_pct | 4 | 67.6 | 33.7 min |
+| yield | command, `rodoc.calibration_yield` | threshold sweeps, a nominal and two mismatch receiver runs, 500 draws through the FSM and the model: pass_pct | 4 | 39.9 (run on 08d3ba1) | 11.9 min |
 | noise | command, `rodoc.noise` | frozen-phase .noise of the core at 32 LO phases and its own conversion gain: nf_dsb_db (estimate) | 4 | 6.9 | 1.8 min |
 | fsm | command, `rodoc.fsm`, no corners | failures of the FSM against the model through d_cosim | 1 | 0.2 | 0.2 min |
 | fsm_reset | command, `rodoc.fsm_reset`, no corners | unknown_outputs in Icarus | 1 | 0.0 | 0.0 min |
