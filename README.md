@@ -53,7 +53,7 @@ The supply current with det_en high (calibration) is 86.9 mA at tt. The LO swing
 
 The bias core's loop has no unity crossing, so the phase margin is that of the eight class-C loops, two of which (a 0-degree and a 45-degree line) the bench measures. The extracted quadrant's row holds at every corner, but `signoff` counts it as met on the schematic because the bench's source and load blocks are not drawn; that is a `tool:` row in `signoff/pending`. Before and after extraction, the spacing error at mid-scale codes at tt is 0.84 and 0.77 degree on the worst adder, from `signoff sim signoff/rodoc.toml untrimmed --corner tt` with and without `--schematic` on commit da3081a.
 
-The whole run took 64.5 minutes on 8 cores and 347 CPU-minutes (user time of `.ci/run`), against the 30 minutes and 200 CPU-minutes aimed at. Its longest jobs were `yield` at tt (about 34 minutes) and `calibrated` at fast_cold (19.6 minutes), with all eight cores busy. In that run the `yield` bench crashed at slow_hot, slow_cold and fast_cold while ngspice read its first co-simulation deck (`doc/failures.rst`). The fix followed in commit 08d3ba1, and a second whole run in a fresh clone on that commit gave the yield at all four corners (the row above).
+The whole run took 64.5 minutes on 8 cores and 347 CPU-minutes (user time of `.ci/run`), against the 30 minutes and 200 CPU-minutes aimed at. Its longest jobs were `yield` at tt (about 34 minutes) and `calibrated` at fast_cold (19.6 minutes), with all eight cores busy. In that run the `yield` bench crashed at slow_hot, slow_cold and fast_cold while ngspice read its first co-simulation deck (`doc/failures.rst`). The fix followed in commit 08d3ba1, and a second whole run in a fresh clone on that commit (exit 0, both configurations SIGNOFF OPEN) gave the yield at all four corners (the row above) and every other row the same figure, in 54.5 minutes and 308 CPU-minutes.
 
 ## Getting started
 
