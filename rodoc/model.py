@@ -13,7 +13,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from rodoc import figures, modelfit
+from rodoc import figures, lopath, modelfit
 from rodoc.bench import LO_HZ, LO_LINES, ROOT, BenchError, Plan, Runner, Segment, logic_supply
 from rodoc.phase import MeasurementError, measure_tones, read_wrdata
 from rodoc.post import PostError, time_average
@@ -179,17 +179,8 @@ def detector_fixture(runner, template, title):
 
 
 def sweep_lines(name, ranges, points, vdd_logic):
-    lines = []
-    for k, (low, high) in enumerate(ranges):
-        step = (high - low) / (points - 1)
-        lines += [
-            f"alter vsel0 dc = {(k & 1) * vdd_logic:.4g}",
-            f"alter vsel1 dc = {(k >> 1) * vdd_logic:.4g}",
-            f"dc iinj{k} {low:.6g} {high:.6g} {step:.6g}",
-            f"let product = v({DETECTOR}.p{k}) - v({DETECTOR}.n{k})",
-            f"let filtered = v({DETECTOR}.lp_p) - v({DETECTOR}.lp_n)",
-            f"wrdata {name}_{k}.txt product filtered v(cmp)",
-        ]
+    filtered = ("filtered", f"v({DETECTOR}.lp_p) - v({DETECTOR}.lp_n)")
+    lines = lopath.product_sweeps(name, DETECTOR, ranges, points, vdd_logic, extra=[filtered])
     return lines + ["alter vsel0 dc = 0", "alter vsel1 dc = 0"]
 
 
