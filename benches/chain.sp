@@ -6,8 +6,8 @@
 .include circuits/lo_path.sp
 .include circuits/rodoc.sp
 
-* detector off in operation; raised after the gain window for the calibration-mode current
-vdet det_en 0 pwl(0 0 3n 0 3.02n {vdd_logic})
+* detector off, as in operation
+vdet det_en 0 0
 
 .include benches/npn_nodes.inc
 .save v(ifl_p) v(ifl_n) i(vcc)
@@ -18,7 +18,7 @@ vdet det_en 0 pwl(0 0 3n 0 3.02n {vdd_logic})
 .option method=trap reltol=1e-3
 
 * 2 ns to settle, then 1 ns of whole periods of 1, 20, 80 and 81 GHz
-.tran 0.5p 3.4n 1.99n 0.5p
+.tran 0.5p 3n 1.99n 0.5p
 
 .control
 run

@@ -257,8 +257,8 @@ cut that prompted the revision, are below.
    * - M5
      - minor
      - Measured: the supply current was taken with det_en high.
-     - ``chain`` takes ``ivcc_ma`` with det_en low and prints
-       ``ivcc_calibration_ma`` after raising det_en.
+     - ``chain`` takes ``ivcc_ma`` with det_en low, and ``calibrated``
+       prints ``ivcc_calibration_ma`` over the search's reading windows.
      - ``supply_current`` row.
 
 Review of the detector change

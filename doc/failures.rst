@@ -337,3 +337,27 @@ only on the memory layout. The co-simulation runs now get a small fixed
 environment (PATH alone), and a run killed by a signal is started again with
 one environment variable longer, three times at most; any other failure, and a
 third crash, still fail the bench.
+
+KLU solver losing operating points at the slow corners
+------------------------------------------------------
+With KLU in place of Sparse 1.3 for every simulation, the LO-path transient at
+tt took 0.8 of the time (same steps and Newton iterations, less time in
+factorisation) and the chain, calibrated, model, noise and stability figures at
+tt came out unchanged. The whole run on commit d8f18bb then failed: at slow_hot
+the comparator's DC sweep lost its operating point (singular-matrix warnings,
+gmin and source stepping failed), the threshold sweeps at the cold corners took
+ten times as long, and the stress deck at slow_hot, one untrimmed seed and two
+trimmed seeds fell back to a transient operating point. A 1 TOhm shunt on
+every node did not help. Every bench is back on Sparse 1.3.
+
+Coarser steps outside the measurement windows
+---------------------------------------------
+Two ways to spend fewer steps on settling were tried at tt and dropped. The
+chain at 1 ps and 0.75 ps steps read 0.19 and 0.07 dB low against 0.5 ps,
+where slow_hot has 0.1 dB to spare. Holding a large maximum step and forcing
+small ones only in the windows, through breakpoints of a repeating PWL source,
+took more steps than before, because ngspice cuts the step and restarts at
+first order after every breakpoint (an untrimmed run went from 997 to 1893
+points). Merging the extracted quadrant's parallel fingers into single devices,
+in a copy of its extracted netlist, took 9% off the device load of an LO-path
+transient, too little to redraw the quadrant for.

@@ -51,9 +51,8 @@ raised once by the error of a first operating point, and every base must then
 sit within 1 mV of its recorded level. .noise runs at 1 GHz on
 ``v(ifl_p, ifl_n)``, the differential voltage across the two 50 Ohm loads, and
 at 81 GHz on the differential RF base voltage, both with ``vrfp`` as the input
-source. The .noise decks select the sparse solver, because KLU breaks .noise
-(the transients use KLU, as every bench does), and the bench fails if a .noise
-run's log names KLU or any run's log a transient operating point.
+source. The .noise decks select the sparse solver, because KLU breaks .noise,
+and the bench fails if a log names KLU or a transient operating point.
 
 The gain transient replays the recorded period at the far-end sources, with
 the RF at -30 dBm and 81 GHz. The RF bases (5 kOhm feeds), the IF couplers and

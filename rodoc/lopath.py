@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from rodoc import figures, qsearch, search
+from rodoc import figures, post, qsearch, search
 from rodoc.bench import LO_HZ, LO_LINES, ROOT, BenchError, Plan, Runner, Segment, first, logic_supply
 from rodoc.phase import MeasurementError, measure_tones, read_wrdata
 
@@ -98,26 +98,6 @@ def band_edges(runner):
         print(f"lo_{tag}ghz_swing_min_mv = {1e3 * swing:.2f}")
 
 
-def switch_index(cmp, name):
-    """Index k of a DC sweep such that cmp switches once, between points k and k + 1."""
-    half = 0.5 * float(np.max(cmp) + np.min(cmp))
-    flips = np.flatnonzero(np.diff((cmp > half).astype(int)))
-    if np.ptp(cmp) < 0.5 or len(flips) != 1:
-        raise BenchError(f"{name}: cmp does not switch once over the sweep (swing {np.ptp(cmp):.3g} V)")
-    return int(flips[0])
-
-
-def crossing(sweep, product, cmp, name):
-    """Product at which cmp switches in one DC sweep, and the comparator's sign there."""
-    half = 0.5 * float(np.max(cmp) + np.min(cmp))
-    k = switch_index(cmp, name)
-    fraction = (half - cmp[k]) / (cmp[k + 1] - cmp[k])
-    current = sweep[k] + fraction * (sweep[k + 1] - sweep[k])
-    threshold = product[k] + fraction * (product[k + 1] - product[k])
-    sign = 1 if (cmp[k + 1] - cmp[k]) * (product[k + 1] - product[k]) > 0 else -1
-    return current, threshold, sign
-
-
 def product_sweeps(name, detector, ranges, points, vdd_logic, extra=()):
     """Control lines: for each quadrant k, sel on k and a DC sweep of the current iinj{k} into its
     product over ranges[k], written to NAME_k.txt as the product, the named extra vectors and cmp."""
@@ -127,7 +107,7 @@ def product_sweeps(name, detector, ranges, points, vdd_logic, extra=()):
         lines += [
             f"alter vsel0 dc = {(k & 1) * vdd_logic:.4g}",
             f"alter vsel1 dc = {(k >> 1) * vdd_logic:.4g}",
-            f"dc iinj{k} {low:.9g} {high + step / 4:.9g} {step:.9g}",
+            f"dc iinj{k} {low:.6g} {high:.6g} {step:.6g}",
             f"let product = v({detector}.p{k}) - v({detector}.n{k})",
         ]
         lines += [f"let {vector} = {expression}" for vector, expression in extra]
@@ -135,25 +115,31 @@ def product_sweeps(name, detector, ranges, points, vdd_logic, extra=()):
     return lines
 
 
-# comparator threshold sweeps: three runs of nine points, each over the interval of the run
-# before in which cmp switched, end at 0.39 uA (1.3 mV of product, about a quarter of a code
-# step); two runs of 21 points, the second at 1 uA, took 1.6 times as many operating points
-THRESHOLD_SPAN = (-100e-6, 100e-6)
-THRESHOLD_POINTS = 9
-THRESHOLD_RUNS = 3
+def crossing(sweep, product, cmp, name):
+    """Product at which cmp switches in one DC sweep, and the comparator's sign there."""
+    half = 0.5 * float(np.max(cmp) + np.min(cmp))
+    flips = np.flatnonzero(np.diff((cmp > half).astype(int)))
+    if np.ptp(cmp) < 0.5 or len(flips) != 1:
+        raise BenchError(f"{name}: cmp does not switch once over the sweep (swing {np.ptp(cmp):.3g} V)")
+    k = flips[0]
+    fraction = (half - cmp[k]) / (cmp[k + 1] - cmp[k])
+    current = sweep[k] + fraction * (sweep[k + 1] - sweep[k])
+    threshold = product[k] + fraction * (product[k + 1] - product[k])
+    sign = 1 if (cmp[k + 1] - cmp[k]) * (product[k + 1] - product[k]) > 0 else -1
+    return current, threshold, sign
 
 
 def comparator_thresholds(runner, vdd_logic):
     """Each quadrant's product p_k - n_k at which cmp switches, from DC sweeps with the LO off.
 
     A differential current into p_k and n_k, with sel on quadrant k and swap low,
-    moves the product through the mux, filter and comparator. Each run sweeps
-    the interval in which cmp switched in the run before, so the sweeps narrow
-    by eight each time. Returns the thresholds and the comparator's sign (+1
-    when cmp is high above the threshold).
+    moves the product through the mux, filter and comparator. The sweeps are
+    coarse first, then fine around each switching point. Returns the thresholds
+    and the comparator's sign (+1 when cmp is high above the threshold).
     """
-    ranges = [THRESHOLD_SPAN] * 4
-    for attempt in range(THRESHOLD_RUNS):
+    points = 21
+    ranges = [(-100e-6, 100e-6)] * 4
+    for attempt in range(2):
         name = f"threshold{attempt}"
         lines = [
             f"* {name}: comparator threshold of each quadrant's product, LO off",
@@ -169,19 +155,16 @@ def comparator_thresholds(runner, vdd_logic):
         ]
         lines += [f"iinj{k} {DETECTOR}.n{k} {DETECTOR}.p{k} dc 0" for k in range(4)]
         lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-        lines += product_sweeps(name, DETECTOR, ranges, THRESHOLD_POINTS, vdd_logic)
+        lines += product_sweeps(name, DETECTOR, ranges, points, vdd_logic)
         lines += [".endc", ".end", ""]
         runner.run_deck(name, "\n".join(lines))
-        results, brackets = [], []
-        for k in range(4):
+        results = []
+        for k, (low, high) in enumerate(ranges):
             waves = read_wrdata(runner.folder / f"{name}_{k}.txt", scale="i-sweep")
-            if len(waves.time) != THRESHOLD_POINTS:
-                raise BenchError(f"{name}_{k}: {len(waves.time)} sweep points, {THRESHOLD_POINTS} expected")
-            cmp = waves.column("v(cmp)")
-            index = switch_index(cmp, f"{name}_{k}")
-            brackets.append((float(waves.time[index]), float(waves.time[index + 1])))
-            results.append(crossing(waves.time, waves.column("product"), cmp, f"{name}_{k}"))
-        ranges = brackets
+            results.append(crossing(waves.time, waves.column("product"), waves.column("v(cmp)"), f"{name}_{k}"))
+        # second sweeps: centred on each switching point, ten times finer
+        step = (ranges[0][1] - ranges[0][0]) / (points - 1)
+        ranges = [(current - step, current + step) for current, _, _ in results]
     signs = {sign for _, _, sign in results}
     if len(signs) != 1:
         raise BenchError(f"the comparator's sense differs between quadrants: {[s for _, _, s in results]}")
@@ -228,6 +211,11 @@ def calibrated(runner, chain=True):
         print(f"adder{k}_range_end = {int(result.range_end)}")
         print(f"adder{k}_settle_steps = {outcome.settle_steps[k]:.3f}")
     print(f"settle_steps_max = {max(outcome.settle_steps):.3f}")
+
+    # calibration mode: the search's reading windows, detector on and RF off
+    supply = -post.column(outcome.waves, "i(vcc)", "vcc#branch")
+    readings = [post.time_average(outcome.waves, supply, (r.start, r.end)) for r in outcome.schedule.readings]
+    print(f"ivcc_calibration_ma = {1e3 * float(np.mean(readings)):.4f}")
     print(f"spacing_error_deg = {spacings[0].spacing_error_deg:.4f}")
     if chain:
         chain_at(runner, codes)

@@ -52,9 +52,7 @@ GROUPS = (
 )
 DUT_GROUPS = ("core", "if_buffer", "bias", "lo_drive", "wiring", "other")
 
-# a failed operating point in any run; KLU in a .noise run (the transients may use it)
-FAILURE_TEXT = ("transient op started",)
-NOISE_FAILURE_TEXT = FAILURE_TEXT + ("using klu",)
+FAILURE_TEXT = ("transient op started", "using klu")
 
 
 class NoiseError(BenchError):
@@ -474,13 +472,13 @@ class Bench:
         self.temp_c = float(os.environ["SIGNOFF_TEMP"])
         self.cpu = {}
 
-    def run(self, name, text, noise=False):
+    def run(self, name, text):
         before = cpu_seconds()
         self.runner.run_deck(name, text)
         self.cpu[name] = cpu_seconds() - before
         log = (self.runner.folder / f"{name}.log").read_text(errors="replace")
         everything = (log + (self.runner.folder / f"{name}.err").read_text(errors="replace")).lower()
-        for failure in NOISE_FAILURE_TEXT if noise else FAILURE_TEXT:
+        for failure in FAILURE_TEXT:
             if failure in everything:
                 raise NoiseError(f"ngspice reported '{failure}' in {name}")
         return log
@@ -510,7 +508,7 @@ class Bench:
             lines += [f"alter iin{k} dc = {current:g}"]
         lines += ["op", "echo block_begin dc", *[f"print v(n{k})" for k in range(len(sizes))], "echo block_end dc"]
         lines += [".endc", ".end", ""]
-        blocks = parse_blocks(self.run("resistors", "\n".join(lines), noise=True))
+        blocks = parse_blocks(self.run("resistors", "\n".join(lines)))
         ratios = []
         for k, (_, current) in enumerate(sizes):
             resistance = blocks["dc"][f"v(n{k})"] / current
@@ -670,7 +668,7 @@ class Bench:
                 "destroy all",
             ]
         lines += [".endc", ".end", ""]
-        points, at_if, at_rf = phase_blocks(parse_blocks(self.run("frozen", "\n".join(lines), noise=True)), PHASES)
+        points, at_if, at_rf = phase_blocks(parse_blocks(self.run("frozen", "\n".join(lines))), PHASES)
 
         error = 0.0
         for phase, point in enumerate(points):

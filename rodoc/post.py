@@ -17,7 +17,6 @@ from rodoc.phase import MeasurementError, measure_tones, read_wrdata
 RF_AVAILABLE_W = 1e-6
 LO_AVAILABLE_W = 1e-3
 WINDOW = (2e-9, 3e-9)
-CALIBRATION_WINDOW = (3.2e-9, 3.4e-9)
 STRESS_WINDOW = (1.2e-9, 2.2e-9)
 CORE_BASES = [f"xr.lo{k}" for k in range(8)]
 BOLTZMANN_OVER_Q = 8.617333e-5
@@ -27,7 +26,7 @@ class PostError(Exception):
     pass
 
 
-def _column(waves, *names):
+def column(waves, *names):
     for name in names:
         try:
             return waves.column(name)
@@ -39,7 +38,7 @@ def _column(waves, *names):
 def _node(waves, node):
     if node == "0":
         return np.zeros_like(waves.time)
-    return _column(waves, node, f"v({node})")
+    return column(waves, node, f"v({node})")
 
 
 def _window(waves, window):
@@ -97,9 +96,8 @@ def chain(folder):
     tones = measure_tones(waves, ["ifl_p", "ifl_n"], {"if": 1e9, "lo": 20e9}, WINDOW)
     cg = figures.conversion_gain_db(tones["ifl_p"]["if"], tones["ifl_n"]["if"], RF_AVAILABLE_W)
     isolation = figures.lo_isolation(tones["ifl_p"]["lo"], tones["ifl_n"]["lo"], LO_AVAILABLE_W)
-    vcc_current = -_column(waves, "i(vcc)", "vcc#branch")
+    vcc_current = -column(waves, "i(vcc)", "vcc#branch")
     supply = time_average(waves, vcc_current, WINDOW)
-    calibration = time_average(waves, vcc_current, CALIBRATION_WINDOW)
     (vce_min, low_path), _ = vce_extremes(waves, WINDOW)
     bases = measure_tones(waves, CORE_BASES, {"lo": 20e9}, WINDOW)
     swing = min(bases[name]["lo"].amplitude for name in CORE_BASES)
@@ -107,7 +105,6 @@ def chain(folder):
         raise PostError("SIGNOFF_TEMP is not set (run through signoff)")
     print(f"cg_db = {cg:.4f}")
     print(f"ivcc_ma = {supply * 1e3:.4f}")
-    print(f"ivcc_calibration_ma = {calibration * 1e3:.4f}")
     print(f"lo_swing_mv = {swing * 1e3:.2f}")
     print(f"lo_swing_vt = {swing / thermal_voltage(os.environ['SIGNOFF_TEMP']):.3f}")
     ratios = [

@@ -100,7 +100,7 @@ def deck(runner, schedule, thresholds, sign, vdd_logic, name, saves):
         lines.append(f"r{pin} s_{pin} {pin} 1k")
         lines.append(f"c{pin} {pin} 0 {EDGE / 1e3 / 1e-15:.4g}f")
     nodes = [node for pair in PRODUCTS for node in pair]
-    lines.append(".save " + " ".join(f"v({node})" for node in nodes + list(saves)))
+    lines.append(".save " + " ".join(f"v({node})" for node in nodes + list(saves)) + " i(vcc)")
     lines.append(LO_OPTIONS)
     lines.append(f".tran {LO_STEP:.6g} {schedule.stop:.6g} 0 {LO_STEP:.6g}")
 
