@@ -348,7 +348,9 @@ the comparator's DC sweep lost its operating point (singular-matrix warnings,
 gmin and source stepping failed), the threshold sweeps at the cold corners took
 ten times as long, and the stress deck at slow_hot, one untrimmed seed and two
 trimmed seeds fell back to a transient operating point. A 1 TOhm shunt on
-every node did not help. Every bench is back on Sparse 1.3.
+every node did not help, nor did an operating point solved with Sparse 1.3
+first: the transient under KLU solves its own again from the start, and with
+uic it starts from zero instead. Every bench is back on Sparse 1.3.
 
 Coarser steps outside the measurement windows
 ---------------------------------------------
