@@ -34,8 +34,10 @@ xmrep replica replica gnd gnd sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p p
 xcref ref gnd cap_cmim w=11.5u l=11.5u
 
 * base level 0.55 V below vcc: 100 uA through 5.4 kOhm
-xmlvl lvl ib gnd gnd sg13_lv_nmos w=4u l=1u ng=2 as=0.87p ad=1.16p ps=5.74u pd=7.16u
+xmlvl lvs ib gnd gnd sg13_lv_nmos w=4u l=1u ng=2 as=0.87p ad=1.16p ps=5.74u pd=7.16u
 xrlvl vcc lvl gnd rppd w=1u l=20.7u
+* 12.3 kOhm keeps the sink drain under 1.2 V at 2.7 V, but lets it out of saturation at slow_hot
+xrlvs lvl lvs gnd rppd w=0.5u l=24u
 * keeps the level on vcc at 20 GHz
 xclvl lvl vcc cap_cmim w=26u l=26u
 

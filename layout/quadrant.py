@@ -399,7 +399,15 @@ def bias_corner():
     via(gates[1][1] - 0.3, 42.42, 1, 2)
     wire(METAL2, gates[1][1] - 0.3, 42.42, TRUNK["ib"], 42.42, 0.4)
     via(TRUNK["ib"], 42.42, 2, 4)
-    via(stripes[1], 41.0, 1, 4)
+    # drain up on Metal3, beside the mirror diode, to the series resistor
+    low, high = rppd(-39.25, 47.5, 0.5, 24.0)
+    via(stripes[1], 41.0, 1, 3)
+    wire(METAL3, stripes[1], 41.0, stripes[1], low[1])
+    wire(METAL3, stripes[1], low[1], low[0], low[1])
+    via(low[0], low[1], 1, 3)
+    via(high[0], high[1], 1, 2)
+    wire(METAL2, high[0], high[1], TRUNK["lvl_l"], high[1], 0.4)
+    via(TRUNK["lvl_l"], high[1], 2, 4)
     wire(METAL1, stripes[0] - 0.13, 39.3, stripes[2] + 0.13, 39.3, 0.4)
     for x in (stripes[0], stripes[2]):
         box(METAL1, x - 0.13, 39.3, x + 0.13, 40.1)
