@@ -244,9 +244,15 @@ sg13_lv drains near vcc
 -----------------------
 The driver's input-level sink had its drain at 2.23 V at fast_cold. A 26 kOhm
 rppd now holds it at 1.20 V, and a 6 kOhm rppd holds the pMOS-mirror leg at
-1.18 V. The quadrant's level sink (``xmlvl``) has the same fault, with its
-drain 0.55 V below vcc; it is listed in ``signoff/pending`` until the quadrant
-is redrawn with a series resistor.
+1.18 V. The quadrant's level sink (``xmlvl``) had the same fault, with its
+drain 0.55 V below vcc. A 12.3 kOhm rppd (0.5 by 24 um) between ``lvl`` and its
+drain now holds the drain at 1.19 V at fast_cold (operating point of the
+quadrant bench on commit 2167292). At slow_hot, where the PTAT current is
+largest, the sink then has 0.31 V across it against 0.41 V of Vdsat. It takes
+96 uA in place of 120 uA, which lifts the level by 0.14 V, and the calibration
+range there is 5.45 degrees (signoff run signoff/quadrant.toml on commit
+2167292). A resistor small enough to keep the sink in saturation at slow_hot
+leaves about 1.4 V on its drain at fast_cold.
 
 Adder swing lost to the quadrant's wiring
 -----------------------------------------
