@@ -36,8 +36,9 @@ xcref ref gnd cap_cmim w=11.5u l=11.5u
 * base level 0.55 V below vcc: 100 uA through 5.4 kOhm
 xmlvl lvs ib gnd gnd sg13_lv_nmos w=4u l=1u ng=2 as=0.87p ad=1.16p ps=5.74u pd=7.16u
 xrlvl vcc lvl gnd rppd w=1u l=20.7u
-* 12.3 kOhm keeps the sink drain under 1.2 V at 2.7 V, but lets it out of saturation at slow_hot
-xrlvs lvl lvs gnd rppd w=0.5u l=24u
+* 2.4 kOhm and one Vbe leave 1.19 V on the drain at fast_cold 2.7 V, and the Vbe shrinks hot as Vdsat grows
+xqlvd lvl lvl lvd gnd npn13G2 Nx=1
+xrlvs lvd lvs gnd rppd w=1u l=9u
 * keeps the level on vcc at 20 GHz
 xclvl lvl vcc cap_cmim w=26u l=26u
 

@@ -367,7 +367,7 @@ def output_caps(y):
         via(ground, y, 4, 5)
 
 
-def bias_corner():
+def bias_corner(npn):
     """Mirror diode, base level and base feeds on the left; base feeds and steering level on the right."""
     # base feeds: bottoms to the base trunks, tops to the level
     for sign, near, far in ((-1, "ap", "bp"), (1, "an", "bn")):
@@ -400,14 +400,20 @@ def bias_corner():
     wire(METAL2, gates[1][1] - 0.3, 42.42, TRUNK["ib"], 42.42, 0.4)
     via(TRUNK["ib"], 42.42, 2, 4)
     # drain up on Metal3, beside the mirror diode, to the series resistor
-    low, high = rppd(-39.25, 47.5, 0.5, 24.0)
+    low, high = rppd(-39.5, 47.5, 1.0, 9.0)
     via(stripes[1], 41.0, 1, 3)
     wire(METAL3, stripes[1], 41.0, stripes[1], low[1])
     wire(METAL3, stripes[1], low[1], low[0], low[1])
     via(low[0], low[1], 1, 3)
+    # diode under the level trunk: collector tied to base beside the emitter
+    x, y = TRUNK["lvl_l"], 61.0
+    top.add(gdstk.Reference(npn, (x, y)))
+    box(METAL1, x + 0.64, y - 1.2, x + 0.9, y + 1.2)
+    wire(METAL1, x, y + 1.13, x, y + 2.3)
+    via(x, y + 2.3, 1, 4)
     via(high[0], high[1], 1, 2)
-    wire(METAL2, high[0], high[1], TRUNK["lvl_l"], high[1], 0.4)
-    via(TRUNK["lvl_l"], high[1], 2, 4)
+    wire(METAL2, high[0], high[1], x, high[1], 0.4)
+    wire(METAL2, x, high[1], x, y, 0.4)
     wire(METAL1, stripes[0] - 0.13, 39.3, stripes[2] + 0.13, 39.3, 0.4)
     for x in (stripes[0], stripes[2]):
         box(METAL1, x - 0.13, 39.3, x + 0.13, 40.1)
@@ -495,7 +501,7 @@ def main():
         via(TRUNK["vcc"], y, 2, 4)
     vcc_y = loads(84.0)
     output_caps(36.0)
-    bias_corner()
+    bias_corner(npn)
     level_cap()
 
     # trunks
