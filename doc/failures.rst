@@ -245,14 +245,22 @@ sg13_lv drains near vcc
 The driver's input-level sink had its drain at 2.23 V at fast_cold. A 26 kOhm
 rppd now holds it at 1.20 V, and a 6 kOhm rppd holds the pMOS-mirror leg at
 1.18 V. The quadrant's level sink (``xmlvl``) had the same fault, with its
-drain 0.55 V below vcc. A 12.3 kOhm rppd (0.5 by 24 um) between ``lvl`` and its
-drain now holds the drain at 1.19 V at fast_cold (operating point of the
-quadrant bench on commit 2167292). At slow_hot, where the PTAT current is
-largest, the sink then has 0.31 V across it against 0.41 V of Vdsat. It takes
-96 uA in place of 120 uA, which lifts the level by 0.14 V, and the calibration
-range there is 5.45 degrees (signoff run signoff/quadrant.toml on commit
-2167292). A resistor small enough to keep the sink in saturation at slow_hot
-leaves about 1.4 V on its drain at fast_cold.
+drain 0.55 V below vcc. A series rppd alone cannot hold both limits there,
+because the PTAT current and the sink's Vdsat are both largest at slow_hot. The
+12.3 kOhm that held the drain at 1.19 V at fast_cold left the sink 0.31 V
+against 0.41 V of Vdsat at slow_hot, and a resistor small enough to keep it in
+saturation leaves about 1.4 V on the drain at fast_cold.
+
+The drain now returns to ``lvl`` through a diode-connected npn13G2 (Nx=1) and a
+2.4 kOhm rppd (1 by 9 um) in series. The diode's Vbe falls with temperature
+while Vdsat rises, so the leg drops less where the sink needs more headroom.
+The drain sits at 1.185 V at fast_cold 2.7 V (1.158 V at slow_cold 2.7 V), and
+at slow_hot 2.3 V the sink has 0.529 V across it, 0.117 V above its Vdsat
+(operating points of the quadrant bench on commit c53e8a0). Note that the sink
+still loses current as its drain falls. It takes 108 uA at slow_hot, where it
+took 120 uA with its drain on ``lvl``, so the level sits 71 mV higher there
+(46 to 56 mV at the other corners). The calibration range at slow_hot is 5.49
+degrees (signoff run signoff/quadrant.toml on commit c53e8a0).
 
 Adder swing lost to the quadrant's wiring
 -----------------------------------------
