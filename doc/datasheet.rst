@@ -99,12 +99,12 @@ Ports
 Modes
 -----
 
-In operation det_en is low, the codes hold, and the detector's cells and taps stay biased, so no line's load changes between calibration and operation. At power-up the SoC raises start once vcc is at least 2.3 V and the LO is present. The FSM waits for bias_ok to have been high for 512 clocks (a fall restarts the count), sets every code to 6, raises det_en one decision early, and searches quadrants 0 to 3. A loss of bias_ok during a search stops it, returns the codes to 6 and runs the search again once bias_ok has settled. A pass that ends at code 0 or 12 sets range_end, which tells the SoC that the adder's error was beyond the trim range. The supply current during calibration is within 1 mA of that in operation (86.9 against 87.9 mA at tt, ``chain``).
+In operation det_en is low, the codes hold, and the detector's cells and taps stay biased, so no line's load changes between calibration and operation. At power-up the SoC raises start once vcc is at least 2.3 V and the LO is present. The FSM waits for bias_ok to have been high for 512 clocks (a fall restarts the count), sets every code to 6, raises det_en one decision early, and searches quadrants 0 to 3. A loss of bias_ok during a search stops it, returns the codes to 6 and runs the search again once bias_ok has settled. A pass that ends at code 0 or 12 sets range_end, which tells the SoC that the adder's error was beyond the trim range. The supply current during calibration is within 0.1 mA of that in operation (88.0 mA at tt in both, ``calibrated`` over the search's readings and ``chain``).
 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the whole run of ``.ci/run`` on commit 4263349 in a clean clone (both sign-off configurations SIGNOFF OPEN). The yield comes from a second whole run on commit 08d3ba1, because the yield bench crashed at three corners in the first, before its first co-simulation started (``doc/failures.rst``). The transistor figures are from the schematics with the drawn quadrant simulated from its extraction. The model's figures use parameters that its bench fitted from transistor runs at the same corner. The noise figure is an estimate from .noise at frozen LO phases, because ngspice has no periodic noise analysis.
+Every figure below comes from the whole run of ``.ci/run`` on commit 130fcc5 in a clean clone (both sign-off configurations SIGNOFF OPEN). The transistor figures are from the schematics with the drawn quadrant simulated from its extraction. The model's figures use parameters that its bench fitted from transistor runs at the same corner. The noise figure is an estimate from .noise at frozen LO phases, because ngspice has no periodic noise analysis.
 
 .. list-table:: Every row at the four corners (tt, slow_hot, slow_cold, fast_cold)
    :header-rows: 1
@@ -120,18 +120,18 @@ Every figure below comes from the whole run of ``.ci/run`` on commit 4263349 in 
      - Bench
    * - Conversion gain, -30 dBm RF, mid-scale codes
      - -2.96
-     - -6.90
-     - -1.76
-     - -4.82
+     - -6.88
+     - -1.75
+     - -4.81
      - at least -7 dB
      - dB
      - schematic, extracted quadrant
      - chain
    * - Conversion gain, searched codes
      - -2.96
-     - -6.89
-     - -1.76
-     - -4.82
+     - -6.87
+     - -1.75
+     - -4.81
      - at least -7 dB
      - dB
      - schematic, extracted quadrant
@@ -147,7 +147,7 @@ Every figure below comes from the whole run of ``.ci/run`` on commit 4263349 in 
      - calibrated
    * - Worst-adder spacing error, 5 mismatch seeds
      - 
-     - 1.74 to 3.46 (3 over)
+     - 2.64 to 3.85 (5 over)
      - 
      - 
      - at most 2 deg (unmet)
@@ -156,7 +156,7 @@ Every figure below comes from the whole run of ``.ci/run`` on commit 4263349 in 
      - trimmed
    * - Before-trim spread, 20 seeds, mean +/- 3 sigma
      - 
-     - -8.6 to +9.0
+     - -9.1 to +7.4
      - 
      - 
      - stretch, +/-5 deg (unmet)
@@ -164,19 +164,19 @@ Every figure below comes from the whole run of ``.ci/run`` on commit 4263349 in 
      - schematic, extracted quadrant
      - untrimmed
    * - Calibration range, worst adder and side
-     - 5.95
-     - 5.79
-     - 5.33
-     - 6.18
+     - 5.92
+     - 5.75
+     - 5.29
+     - 6.15
      - at least 5 deg
      - deg
      - schematic, extracted quadrant
      - trim_range
    * - Largest calibration step
-     - 1.14
+     - 1.13
      - 1.21
-     - 1.07
-     - 1.11
+     - 1.06
+     - 1.10
      - at most 1.25 deg
      - deg
      - schematic, extracted quadrant
@@ -191,7 +191,7 @@ Every figure below comes from the whole run of ``.ci/run`` on commit 4263349 in 
      - schematic, extracted quadrant
      - calibrated
    * - Supply current at 2.5 V, det_en low
-     - 87.9
+     - 88.0
      - 
      - 
      - 
@@ -254,10 +254,10 @@ Every figure below comes from the whole run of ``.ci/run`` on commit 4263349 in 
      - model
      - model
    * - Calibration yield, 500 draws
-     - 24.6
-     - 10.8
-     - 10.4
-     - 32.0
+     - 47.4
+     - 24.0
+     - 18.0
+     - 68.0
      - at least 95% (unmet)
      - %
      - model and FSM, spreads from schematic runs
@@ -300,24 +300,24 @@ Every figure below comes from the whole run of ``.ci/run`` on commit 4263349 in 
      - 0
      - flow
 
-The supply current with det_en high (calibration) is 86.9 mA at tt. The LO swing at the core bases is 208, 183, 139 and 190 mV at the four corners (8.06, 5.78, 6.92 and 9.48 kT/q). The drawn quadrant alone, between the real polyphase outputs and the drivers' inputs, gives a calibration range of 5.83, 5.53, 5.15 and 5.92 degrees at the four corners (``quadrant`` bench of the drawn quadrant's configuration, same run). Over 20 seeds at slow_hot the trimmed spacing error was 1.20 to 5.17 degrees, with 4 seeds within 2 degrees (``make trimmed-20``, ``doc/sweeps.rst``).
+The LO swing at the core bases is 208, 184, 139 and 190 mV at the four corners (8.06, 5.79, 6.92 and 9.48 kT/q). Each adder's untrimmed spacing error has a sigma of 1.58, 1.21, 1.53 and 2.02 degrees over the 20 seeds at slow_hot. The drawn quadrant alone, between the real polyphase outputs and the drivers' inputs, gives a calibration range of 5.80, 5.49, 5.10 and 5.89 degrees at the four corners (``quadrant`` bench of the drawn quadrant's configuration, same run). Over 20 seeds at slow_hot the trimmed spacing error was 1.20 to 5.17 degrees, with 4 seeds within 2 degrees (``make trimmed-20``, ``doc/sweeps.rst``).
 
 Plots
 -----
 
-The plots are drawn by ``make plots`` (``rodoc/plots.py``) from the run folders of the whole run on commit 4263349, and the layout by ``layout/plot.py`` from the quadrant's GDS.
+The plots are drawn by ``make plots`` (``rodoc/plots.py``) from the run folders of the whole run on commit 130fcc5, and the layout by ``layout/plot.py`` from the quadrant's GDS.
 
 .. figure:: spacing_search.png
 
-   Gap errors of the eight lines at mid-scale codes (the search's first reading) and at the searched codes, at each corner (``calibrated``, whole run on commit 4263349).
+   Gap errors of the eight lines at mid-scale codes (the search's first reading) and at the searched codes, at each corner (``calibrated``, whole run on commit 130fcc5).
 
 .. figure:: phase_code.png
 
-   The 0-to-45 gap against code, the mean of the four adders at each corner (``trim_range``, whole run on commit 4263349).
+   The 0-to-45 gap against code, the mean of the four adders at each corner (``trim_range``, whole run on commit 130fcc5).
 
 .. figure:: gain_corners.png
 
-   Conversion gain at mid-scale codes, at the searched codes and from the model, at each corner (whole run on commit 4263349).
+   Conversion gain at mid-scale codes, at the searched codes and from the model, at each corner (whole run on commit 130fcc5).
 
 .. figure:: quadrant_layout.png
 
@@ -328,8 +328,8 @@ Open items
 
 The rows below are unmet, and ``signoff/pending`` lists each with its best figure.
 
-- Supply current: 87.9 mA at tt against 80 mA. The LO drivers take 42 mA of it, and the polyphase followers, the quadrants and the IF buffer most of the rest.
-- Spacing error with mismatch and calibration yield: the lines carry 1.2 to 1.6 degrees sigma each before trim and the detector leaves 1.6 to 3.0 degrees sigma of uncancelled skew (``yield``), so about a quarter of the draws end within 2 degrees. Trimmable 0-degree lines and a detector whose neighbours exchange selectors between the passes are the next steps, and both change the architecture.
+- Supply current: 88.0 mA at tt against 80 mA. The LO drivers take 42 mA of it, and the polyphase followers, the quadrants and the IF buffer most of the rest.
+- Spacing error with mismatch and calibration yield: the lines carry 0.8 to 1.0 degree sigma each before trim and the detector leaves 1.3 to 3.1 degrees sigma of uncancelled skew (``yield``, two seeds a corner), so 18 to 68% of the draws end within 2 degrees. In the previous whole run (commit 08d3ba1), before the quadrant gained its level diode, after which every fixed seed drew different values, the same two seeds a corner gave 1.2 to 1.6 degrees a line and 10 to 32%, which shows how loosely two seeds set a spread (``doc/yield.rst``). Trimmable 0-degree lines and a detector whose neighbours exchange selectors between the passes are the next steps, and both change the architecture.
 - Input compression point (model) and DSB noise figure (estimate), both stretch rows: the RF quad's shot noise and the core's headroom set them.
 - The whole sign-off takes over 30 minutes on 8 cores and over 200 CPU-minutes.
 

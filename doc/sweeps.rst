@@ -58,4 +58,4 @@ Trimmed spacing over 20 seeds
    * - 16 to 20
      - 3.14, 3.12, 5.17, 2.45, 2.42
 
-Four of the twenty seeds meet the 2 degree limit, so the row ``spacing_error_mismatch`` fails here as it does on its five CI seeds. The share agrees with the model's yield at tt (24.6%, ``doc/yield.rst``). The repeat reading of the last codes changed by 0.11 to 0.23 step, and two seeds (6 and 13) went over the fifth of a step that the search allows. The first run of this target stopped after nine seeds when its processes were ended from outside, and its nine figures match seeds 1 to 9 above.
+Four of the twenty seeds meet the 2 degree limit, so the row ``spacing_error_mismatch`` fails here as it does on its five CI seeds. The share (20%) lies between the model's yields at slow_hot in two whole runs (10.8% on commit 08d3ba1 and 24.0% on commit 130fcc5, ``doc/yield.rst``). The repeat reading of the last codes changed by 0.11 to 0.23 step, and two seeds (6 and 13) went over the fifth of a step that the search allows. The first run of this target stopped after nine seeds when its processes were ended from outside, and its nine figures match seeds 1 to 9 above.

@@ -29,7 +29,7 @@ Two seeds give eight gap samples and four skew samples a corner, so each sigma i
 Results
 -------
 
-.. list-table:: Whole run on commit 08d3ba1
+.. list-table:: Whole runs on commits 130fcc5 and, in brackets, 08d3ba1
    :header-rows: 1
 
    * - Figure
@@ -38,39 +38,39 @@ Results
      - slow_cold
      - fast_cold
    * - Line sigma (deg)
-     - 1.50
-     - 1.17
-     - 1.51
-     - 1.55
+     - 0.97 (1.50)
+     - 0.84 (1.17)
+     - 0.89 (1.51)
+     - 0.88 (1.55)
    * - Uncancelled skew sigma (deg)
-     - 1.96
-     - 3.03
-     - 2.85
-     - 1.64
+     - 1.84 (1.96)
+     - 2.71 (3.03)
+     - 3.08 (2.85)
+     - 1.28 (1.64)
    * - Offset sigma at the comparator (mV)
-     - 9.3
-     - 16.4
-     - 7.9
-     - 6.7
+     - 11.2 (9.3)
+     - 21.9 (16.4)
+     - 8.7 (7.9)
+     - 8.7 (6.7)
    * - Detector slope (mV/deg of balance)
      - 3.76
      - 4.38
      - 2.57
      - 3.38
    * - pass_pct (within 2 deg)
-     - 24.6
-     - 10.8
-     - 10.4
-     - 32.0
+     - 47.4 (24.6)
+     - 24.0 (10.8)
+     - 18.0 (10.4)
+     - 68.0 (32.0)
    * - Draws with a pass at a range end (%)
-     - 15.0
-     - 38.4
-     - 49.8
-     - 9.8
+     - 7.8 (15.0)
+     - 49.6 (38.4)
+     - 39.2 (49.8)
+     - 1.8 (9.8)
    * - FSM kept the reference's codes (%)
-     - 98.0
-     - 98.8
-     - 99.2
-     - 97.8
+     - 99.0 (98.0)
+     - 99.0 (98.8)
+     - 99.4 (99.2)
+     - 98.0 (97.8)
 
-The FSM kept the Python reference's codes in 97.8 to 99.2% of the draws; the others have a decision within 1 mV of a threshold, where the model's filter and comparator width decide. The 95th percentile of the residual is 3.9 to 4.9 degrees. At the slow corners 38 to 50% of the draws run a pass to the end of the range, because the offset sigma there is worth three to four code steps of the detector slope. The yield is far below the 95% that the specification asks, and the spreads say why: the uncancelled skew alone is worth about a degree of residual per adder, and the lines add as much again. The 20-seed transistor run at slow_hot (``doc/sweeps.rst``) agrees, with 4 seeds of 20 within 2 degrees. In the whole run on commit 4263349 the same figures at tt came out, and the three other corners crashed in ngspice before their first co-simulation; ``doc/failures.rst`` gives the cause and the fix.
+Between the two runs the quadrant gained one npn13G2 (its level diode, commit c53e8a0). The nominal figures moved by hundredths of a degree, but every fixed seed gave different mismatch figures, as expected if the draws come from one random sequence taken device by device. The same two seeds a corner now give line sigmas a third lower and about twice the yield, which is the spread of an estimate from two seeds rather than a change of the circuit. The FSM kept the Python reference's codes in 98.0 to 99.4% of the draws; the others have a decision within 1 mV of a threshold, where the model's filter and comparator width decide. The 95th percentile of the residual is 2.7 to 4.5 degrees. At the slow corners 39 to 50% of the draws run a pass to the end of the range, because the offset sigma there is worth three to five code steps of the detector slope. The yield is far below the 95% that the specification asks, and the spreads say why: the uncancelled skew alone is worth one to one and a half degrees of residual per adder, and the lines add to it. The five trimmed transistor seeds at slow_hot of the same run all end above 2 degrees (2.64 to 3.85), and the 20-seed run at slow_hot (``doc/sweeps.rst``, an earlier commit) had 4 seeds of 20 within 2 degrees.
