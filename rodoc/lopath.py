@@ -183,6 +183,12 @@ def chain_at(runner, codes, name="chain"):
     print(f"lo_if_isolation_se_db = {isolation.single_ended_db:.3f}")
 
 
+def calibration_current(waves, readings):
+    """Supply current drawn in calibration (detector on, RF off): the mean over the search's readings, in A."""
+    supply = -post.column(waves, "i(vcc)", "vcc#branch")
+    return float(np.mean([post.time_average(waves, supply, (r.start, r.end)) for r in readings]))
+
+
 def calibrated(runner, chain=True):
     vdd_logic = logic_supply()
     thresholds, sign = comparator_thresholds(runner, vdd_logic)
@@ -212,10 +218,8 @@ def calibrated(runner, chain=True):
         print(f"adder{k}_settle_steps = {outcome.settle_steps[k]:.3f}")
     print(f"settle_steps_max = {max(outcome.settle_steps):.3f}")
 
-    # calibration mode: the search's reading windows, detector on and RF off
-    supply = -post.column(outcome.waves, "i(vcc)", "vcc#branch")
-    readings = [post.time_average(outcome.waves, supply, (r.start, r.end)) for r in outcome.schedule.readings]
-    print(f"ivcc_calibration_ma = {1e3 * float(np.mean(readings)):.4f}")
+    current = calibration_current(outcome.waves, outcome.schedule.readings)
+    print(f"ivcc_calibration_ma = {1e3 * current:.4f}")
     print(f"spacing_error_deg = {spacings[0].spacing_error_deg:.4f}")
     if chain:
         chain_at(runner, codes)

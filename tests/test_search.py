@@ -141,3 +141,25 @@ def test_comparator_crossing_refuses_no_switch_or_two():
         crossing(sweep, sweep, np.zeros(21), "flat")
     with pytest.raises(BenchError):
         crossing(sweep, sweep, np.where(np.abs(sweep) < 3e-5, 1.2, 0.0), "twice")
+
+
+def test_calibration_current_is_the_mean_over_the_readings(tmp_path):
+    import numpy as np
+
+    from rodoc import lopath, qsearch
+    from rodoc.phase import read_wrdata
+    from rodoc.post import PostError
+
+    # the source current is negative while vcc delivers; 80 mA, then 90 mA after 1 ns
+    time = np.linspace(0, 2e-9, 401)
+    current = np.where(time < 1e-9, -0.080, -0.090)
+    path = tmp_path / "search.txt"
+    path.write_text(" time i(vcc)\n" + "".join(f"{t:.6e} {i:.6e}\n" for t, i in zip(time, current)))
+    waves = read_wrdata(path)
+    readings = [qsearch.Reading(0, 0, 0.2e-9, 0.4e-9), qsearch.Reading(0, 1, 1.4e-9, 1.8e-9)]
+    assert lopath.calibration_current(waves, readings) == pytest.approx(0.085, rel=1e-6)
+    assert lopath.calibration_current(waves, readings[1:]) == pytest.approx(0.090, rel=1e-6)
+
+    path.write_text(" time v(vcc)\n" + "".join(f"{t:.6e} 2.5\n" for t in time))
+    with pytest.raises(PostError):
+        lopath.calibration_current(read_wrdata(path), readings)
