@@ -33,7 +33,7 @@ xmrep replica replica gnd gnd sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p p
 * 0.2 pF holds ref while code bits switch next to it
 xcref ref gnd cap_cmim w=11.5u l=11.5u
 
-* base level 0.55 V below vcc: 100 uA through 5.4 kOhm
+* base level about 0.6 V below vcc: 100 uA through 5.4 kOhm
 xmlvl lvs ib gnd gnd sg13_lv_nmos w=4u l=1u ng=2 as=0.87p ad=1.16p ps=5.74u pd=7.16u
 xrlvl vcc lvl gnd rppd w=1u l=20.7u
 * 2.4 kOhm and one Vbe leave 1.19 V on the drain at fast_cold 2.7 V, and the Vbe shrinks hot as Vdsat grows

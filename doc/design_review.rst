@@ -212,12 +212,14 @@ cut that prompted the revision, are below.
      - serious
      - Nine searches of 32 readings on most of the chain's devices do not fit
        150 CPU-minutes at the first cut's transient speed.
-     - One transient a search for all four quadrants, 1 ps steps at reltol
+     - One transient a search for all four quadrants, 1.5 ps steps at reltol
        1e-3 on the LO path (within 0.02 degree of a 0.25 ps, 1e-4 reference),
        trapezoidal 0.5 ps steps on the whole chain (within 0.05 dB), fewer
        PSP devices in the calibration cells and the detector.
      - ``.ci/run`` prints its duration; the README's bench table gives each
-       bench's CPU-minutes from one whole run.
+       bench's CPU-minutes from one whole run. The last, on commit b12a65d,
+       took 272 CPU-minutes and 48 minutes, over the budget (``sim_budget``
+       in ``signoff/pending``).
    * - 19
      - minor
      - The plan's unit current gave 0.93 degree steps and 5.57 degrees of

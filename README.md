@@ -17,7 +17,7 @@ The LO drivers limit in three stages (two RC-degenerated gain stages and a PTAT 
 
 ## Results
 
-Figures from the whole run of `.ci/run` on commit 130fcc5 in a clean clone with an empty HOME (both configurations ended SIGNOFF OPEN, exit 0), transistor schematics with the quadrant simulated from its extraction, except where the bench says model or logic. `build/signoff/rodoc/spec/table.md` holds each row and its state at every corner after a run; unmet rows are listed with their best figures in `signoff/pending`.
+Figures from the whole run of `.ci/run` on commit 130fcc5 in a clean clone with an empty HOME (both configurations ended SIGNOFF OPEN, exit 0), repeated on commit b12a65d with every figure the same, transistor schematics with the quadrant simulated from its extraction, except where the bench says model or logic. `build/signoff/rodoc/spec/table.md` holds each row and its state at every corner after a run; unmet rows are listed with their best figures in `signoff/pending`.
 
 | Figure | tt | slow_hot | slow_cold | fast_cold | Limit | Bench |
 |---|---|---|---|---|---|---|
@@ -56,7 +56,7 @@ The quadrant's level diode (commit c53e8a0) added one npn13G2 to every quadrant.
 
 The bias core's loop has no unity crossing, so the phase margin is that of the eight class-C loops, two of which (a 0-degree and a 45-degree line) the bench measures. The extracted quadrant's row holds at every corner, but `signoff` counts it as met on the schematic because the bench's source and load blocks are not drawn; that is a `tool:` row in `signoff/pending`. Before and after extraction, the spacing error at mid-scale codes at tt is 0.84 and 0.77 degree on the worst adder, from `signoff sim signoff/rodoc.toml untrimmed --corner tt` with and without `--schematic` on commit da3081a.
 
-The whole run took 50.5 minutes on 8 cores and 291 CPU-minutes (user time of `.ci/run`), against the 30 minutes and 200 CPU-minutes aimed at: 31.7 minutes for the IP's rows, 15.0 for its three planted faults, and the quadrant's configuration after them. Its longest jobs were `calibrated` at fast_cold (14.8 minutes) and `yield` at fast_cold (11.3 minutes). The earlier whole runs took 64.5 minutes and 347 CPU-minutes (commit 4263349) and 54.5 minutes and 308 CPU-minutes (commit 08d3ba1). Scratch trials of the KLU solver (and a whole run with it on commit d8f18bb, which lost operating points at slow_hot), of coarser steps and of merged quadrant fingers did not bring it down (`doc/failures.rst`).
+The last whole run (commit b12a65d) took 48.3 minutes on 8 cores and 272 CPU-minutes (user time of `.ci/run`), against the 30 minutes and 200 CPU-minutes aimed at, so neither is met: 29.4 minutes for the IP's rows, 15.3 for its three planted faults, and the quadrant's configuration after them. Its longest jobs were `calibrated` at fast_cold (13.3 minutes) and `yield` at fast_cold (10.7 minutes). The run on commit 130fcc5 took 50.5 minutes and 291 CPU-minutes, and the earlier whole runs 64.5 minutes and 347 CPU-minutes (commit 4263349) and 54.5 minutes and 308 CPU-minutes (commit 08d3ba1). Scratch trials of the KLU solver (and a whole run with it on commit d8f18bb, which lost operating points at slow_hot), of coarser steps and of merged quadrant fingers did not bring it down (`doc/failures.rst`).
 
 ## Getting started
 
@@ -94,29 +94,29 @@ A search may start only once vcc is at least 2.3 V and the LO is present; bias_o
 
 ## Benches
 
-CPU-minutes per bench from the whole run on commit 130fcc5, summed over its corners and seeds, taken from the span of each run's files (each simulation ran on one core while all eight were busy, which stretches every run against a quiet machine).
+CPU-minutes per bench from the whole run on commit b12a65d, summed over its corners and seeds, taken from the span of each run's files (each simulation ran on one core while all eight were busy, which stretches every run against a quiet machine).
 
 | Bench | Kind | Figures | Runs | CPU-min | Longest run |
 |---|---|---|---|---|---|
-| chain | deck, `rodoc.post chain` | cg_db, ivcc_ma (det_en low), lo_swing_mv, lo_swing_vt, limiter_swing_ratio, vce_min_v, lo_if_isolation_db | 4 | 16.6 | 5.5 min |
-| calibrated | command, `rodoc.lopath calibrated` | threshold sweeps, the two-pass search of all four quadrants in one transient, ivcc_calibration_ma over its readings, holds at the codes found, then the chain at those codes | 4 | 46.9 | 14.8 min |
-| trimmed | command, `rodoc.lopath trimmed` | the search and holds only, 5 seeds at slow_hot | 5 | 33.3 | 7.0 min |
-| untrimmed | command, `rodoc.lopath untrimmed` | error_deg and each adder's error at mid-scale codes, third harmonics, I/Q error, 20 seeds at slow_hot | 20 | 17.6 | 1.0 min |
-| trim_range | command, `rodoc.lopath trim_range` | range_deg, step_max_deg, all thirteen codes in one transient | 4 | 12.6 | 3.7 min |
-| stress | deck, `rodoc.post stress` | vce_max_v over every npn13G2, detector on and off, at 2.7 V | 4 | 25.5 | 7.6 min |
-| stability | deck, `rodoc.post stability` | loop gain of each loop from two AC injections, phase_margin_deg; reference step with the LO on | 4 | 11.8 | 3.2 min |
+| chain | deck, `rodoc.post chain` | cg_db, ivcc_ma (det_en low), lo_swing_mv, lo_swing_vt, limiter_swing_ratio, vce_min_v, lo_if_isolation_db | 4 | 15.7 | 5.1 min |
+| calibrated | command, `rodoc.lopath calibrated` | threshold sweeps, the two-pass search of all four quadrants in one transient, ivcc_calibration_ma over its readings, holds at the codes found, then the chain at those codes | 4 | 41.8 | 13.3 min |
+| trimmed | command, `rodoc.lopath trimmed` | the search and holds only, 5 seeds at slow_hot | 5 | 28.8 | 6.0 min |
+| untrimmed | command, `rodoc.lopath untrimmed` | error_deg and each adder's error at mid-scale codes, third harmonics, I/Q error, 20 seeds at slow_hot | 20 | 15.9 | 0.9 min |
+| trim_range | command, `rodoc.lopath trim_range` | range_deg, step_max_deg, all thirteen codes in one transient | 4 | 11.1 | 3.2 min |
+| stress | deck, `rodoc.post stress` | vce_max_v over every npn13G2, detector on and off, at 2.7 V | 4 | 24.1 | 7.3 min |
+| stability | deck, `rodoc.post stability` | loop gain of each loop from two AC injections, phase_margin_deg; reference step with the LO on | 4 | 11.1 | 3.1 min |
 | detector_settling | deck | settle_ns, filter and comparator without carrier | 4 | 0.7 | 0.2 min |
-| startup | deck | settled_ratio | 4 | 0.2 | 0.1 min |
-| model | command, `rodoc.model` | block runs (LO path, detector, core), the fit, the chain at mid-scale codes, the model: cg_error_db, p1db_dbm | 4 | 28.9 | 8.9 min |
-| yield | command, `rodoc.calibration_yield` | threshold sweeps, a nominal and two mismatch receiver runs, 500 draws through the FSM and the model: pass_pct | 4 | 36.7 | 11.3 min |
-| noise | command, `rodoc.noise` | frozen-phase .noise of the core at 32 LO phases and its own conversion gain: nf_dsb_db (estimate) | 4 | 6.3 | 1.7 min |
-| fsm | command, `rodoc.fsm`, no corners | failures of the FSM against the model through d_cosim | 1 | 0.2 | 0.1 min |
+| startup | deck | settled_ratio | 4 | 0.3 | 0.1 min |
+| model | command, `rodoc.model` | block runs (LO path, detector, core), the fit, the chain at mid-scale codes, the model: cg_error_db, p1db_dbm | 4 | 27.3 | 8.6 min |
+| yield | command, `rodoc.calibration_yield` | threshold sweeps, a nominal and two mismatch receiver runs, 500 draws through the FSM and the model: pass_pct | 4 | 34.5 | 10.7 min |
+| noise | command, `rodoc.noise` | frozen-phase .noise of the core at 32 LO phases and its own conversion gain: nf_dsb_db (estimate) | 4 | 6.1 | 1.6 min |
+| fsm | command, `rodoc.fsm`, no corners | failures of the FSM against the model through d_cosim | 1 | 0.2 | 0.2 min |
 | fsm_reset | command, `rodoc.fsm_reset`, no corners | unknown_outputs in Icarus | 1 | 0.0 | 0.0 min |
-| flow | command, `rodoc.flow`, no corners | slack_slow_ns, slack_fast_ns, route_violations (OpenROAD on two threads) | 1 | 2.7 (wall) | 2.7 min |
-| fault exchanged_cell | trim_range on a patched copy | the range rows must fail | 4 | 11.6 | 3.4 min |
-| fault replica_coupler | model on a patched copy | model_agreement must fail | 4 | 27.6 | 8.5 min |
-| fault kept_code_round_up | fsm on a patched copy | fsm_bench must fail | 1 | 0.2 | 0.1 min |
-| quadrant (quadrant.toml) | deck, `rodoc.quadrant_post` | range_deg, step_max_deg of the extracted quadrant | 4 | 10.9 | 3.3 min |
+| flow | command, `rodoc.flow`, no corners | slack_slow_ns, slack_fast_ns, route_violations (OpenROAD on two threads) | 1 | 2.8 (wall) | 2.8 min |
+| fault exchanged_cell | trim_range on a patched copy | the range rows must fail | 4 | 12.0 | 3.5 min |
+| fault replica_coupler | model on a patched copy | model_agreement must fail | 4 | 28.2 | 8.6 min |
+| fault kept_code_round_up | fsm on a patched copy | fsm_bench must fail | 1 | 0.2 | 0.2 min |
+| quadrant (quadrant.toml) | deck, `rodoc.quadrant_post` | range_deg, step_max_deg of the extracted quadrant | 4 | 10.5 | 3.2 min |
 
 The command benches run ngspice on the sign-off tool's header and cells, one simulation at a time. The search runs the FSM's algorithm (`rodoc/search.py`) for all four quadrants in lockstep inside one transient: the control script stops after each decision, averages every quadrant's product over whole LO periods, compares it with that quadrant's threshold through the mux and comparator (found by DC sweeps at the same corner and seed), and alters the codes before it resumes. Both passes and a repeat reading of the last codes run in that transient, and the holds at the codes found follow with the detector off. LO-path runs without RF use trapezoidal steps of at most 1.5 ps at reltol 1e-3, which keep the line phases within 0.02 degree of a 0.25 ps, 1e-4 gear reference. The 81 GHz chain uses 0.5 ps trapezoidal steps, within 0.05 dB of the same reference; gear damps the 81 GHz tone and read 0.4 dB low at 0.5 ps.
 
