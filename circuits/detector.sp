@@ -312,7 +312,7 @@ xqfp1 vcc lp_p cf_p gnd npn13G2 Nx=1
 xqfp2 vcc lp_p cf_p gnd npn13G2 Nx=1
 xqfn1 vcc lp_n cf_n gnd npn13G2 Nx=1
 xqfn2 vcc lp_n cf_n gnd npn13G2 Nx=1
-* 0.65 V drop keeps the 25 uA sinks under 1.2 V at 2.7 V
+* 0.65 V drop keeps the 25 uA sinks under 1.2 V at 2.7 V with det_en high
 xrcfp cf_p fs_p gnd rppd w=0.5u l=50u
 xrcfn cf_n fs_n gnd rppd w=0.5u l=50u
 xmfp fs_p nbs gnd gnd sg13_lv_nmos w=4u l=1u ng=2 as=1.16p ad=0.96p ps=5.16u pd=0.96u

@@ -26,7 +26,7 @@ Ports
      - Use
    * - lo_in
      - in
-     - 0 dBm from 50 Ohm, 18.75 to 20.75 GHz
+     - 0 dBm from 50 Ohm, 18.75 to 20.75 GHz, rising over at least 5 ns
      - LO, single-ended
    * - rf_p, rf_n
      - in
@@ -59,7 +59,7 @@ Ports
    * - bias_ok
      - out
      - vdd_logic CMOS
-     - reference current above half its value
+     - reference current above a fixed threshold, set near half its typical value
    * - vcc, vdd_logic, gnd
      - supply
      - 2.3 to 2.7 V; 1.08 to 1.32 V
@@ -99,7 +99,7 @@ Ports
 Modes
 -----
 
-In operation det_en is low, the codes hold, and the detector's cells and taps stay biased, so no line's load changes between calibration and operation. At power-up the SoC raises start once vcc is at least 2.3 V and the LO is present. The FSM waits for bias_ok to have been high for 512 clocks (a fall restarts the count), sets every code to 6, raises det_en one decision early, and searches quadrants 0 to 3. A loss of bias_ok during a search stops it, returns the codes to 6 and runs the search again once bias_ok has settled. A pass that ends at code 0 or 12 sets range_end, which tells the SoC that the adder's error was beyond the trim range. The supply current during calibration is within 0.1 mA of that in operation (88.0 mA at tt in both, ``calibrated`` over the search's readings and ``chain``).
+In operation det_en is low, the codes hold, and the detector's cells and taps stay biased, so no line's load changes between calibration and operation. At power-up the SoC raises start once vcc is at least 2.3 V and the LO is present. The LO must rise to full amplitude over 5 ns or more, because an LO that steps on at 2.7 V takes the IF followers past the specification's 1.5 V Vce while the class-C bias loops settle. The FSM waits for bias_ok to have been high for 512 clocks (a fall restarts the count), sets every code to 6, raises det_en one decision early, and searches quadrants 0 to 3. A loss of bias_ok during a search stops it, returns the codes to 6 and runs the search again once bias_ok has settled. A pass that ends at code 0 or 12 sets range_end, which tells the SoC that the adder's error was beyond the trim range. The supply current during calibration is within 0.1 mA of that in operation (88.0 mA at tt in both, ``calibrated`` over the search's readings and ``chain``).
 
 Electrical characteristics
 --------------------------
@@ -199,7 +199,7 @@ Every figure below comes from the whole run of ``.ci/run`` on commit 130fcc5 in 
      - mA
      - schematic, extracted quadrant
      - chain
-   * - Largest npn13G2 Vce at 2.7 V, -12 dBm RF
+   * - Largest npn13G2 Vce at 2.7 V, -12 dBm RF, settled
      - 1.436
      - 1.465
      - 1.489

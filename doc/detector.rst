@@ -141,7 +141,7 @@ signoff row within 0.02 ns at every corner. At slow_cold the code grew from 7.25
 to 7.55 mV and its settling from 0.35 to 0.40 ns, a difference not yet traced.
 
 A scratch copy of the block bench that checks every device over 3.6 ns of
-carrier and one swap change gave these extremes at 2.7 V and 1.32 V logic.
+carrier and one swap change gave these extremes at 2.7 V and 1.32 V logic, with det_en high.
 
 ==========================================  ==============  ==============  ==============
 Figure                                      95 C, tt        95 C, ff        -40 C, ff
@@ -153,6 +153,10 @@ Mux pairs, smallest Vce (V)                 1.12            1.13            1.12
 Largest Vce of any npn13G2 (V)              1.33            1.34            1.27
 Largest sg13_lv terminal voltage (V)        1.37            1.36            1.37
 ==========================================  ==============  ==============  ==============
+
+With det_en low, as in operation, the comparator's follower sinks and tail are
+off, and their drains sit near vcc less a diode drop, past the 1.32 V of
+sg13_lv.
 
 At 95 C the comparator pair's base-collector junction is within 0.07 V of zero
 bias, at the edge of saturation but not in it. Without the mux bleeds ``mo``

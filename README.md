@@ -33,7 +33,7 @@ Figures from the whole run of `.ci/run` on commit 130fcc5 in a clean clone with 
 | Calibration range, drawn quadrant alone (extracted) | 5.80 deg | 5.49 deg | 5.10 deg | 5.89 deg | at least 5 deg | quadrant |
 | LO-to-IF isolation, total 20 GHz power | 49.9 dB | 50.7 dB | 48.3 dB | 52.8 dB | at least 40 dB | calibrated |
 | Supply current, det_en low | 88.0 mA | | | | at most 80 mA at tt (unmet) | chain |
-| Largest npn13G2 Vce at 2.7 V, -12 dBm RF | 1.436 V | 1.465 V | 1.489 V | 1.456 V | at most 1.5 V | stress |
+| Largest npn13G2 Vce at 2.7 V, -12 dBm RF, settled | 1.436 V | 1.465 V | 1.489 V | 1.456 V | at most 1.5 V | stress |
 | Phase margin, worst loop | 73.6 deg | 75.7 deg | 74.4 deg | 72.0 deg | at least 45 deg | stability |
 | Detector decision, filter and comparator | 17.1 ns | 24.7 ns | 23.9 ns | 12.0 ns | at most 60 ns (project row) | detector_settling |
 | Bias after a 10 us ramp over forced start | 1.000 | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 | startup |
@@ -79,7 +79,7 @@ Outside CI, `make crossings` runs each block's shortest bench at the crossings o
 
 | Port | Direction | Level | Use |
 |---|---|---|---|
-| lo_in | in | 0 dBm from 50 Ohm, 18.75 to 20.75 GHz | LO, single-ended |
+| lo_in | in | 0 dBm from 50 Ohm, 18.75 to 20.75 GHz, rising over at least 5 ns | LO, single-ended |
 | rf_p, rf_n | in | -30 dBm differential from 2 x 50 Ohm | RF, 76 to 84 GHz |
 | if_p, if_n | out | into 50 Ohm each, AC-coupled off chip | IF, gain counted on the differential power |
 | cal0 to cal3 [11:0] | in | vdd_logic CMOS | thermometer code of each 45-degree adder; code k sets bits 0 to k-1 |
@@ -87,10 +87,10 @@ Outside CI, `make crossings` runs each block's shortest bench at the crossings o
 | swap | in | vdd_logic CMOS | inverts the product inside the watched quadrant's cells, which inverts the sense of cmp |
 | det_en | in | vdd_logic CMOS | mux and comparator on (the cells stay on) |
 | cmp | out | vdd_logic CMOS | 1 when the 0-to-45 spacing of the watched quadrant is the smaller (swap low) |
-| bias_ok | out | vdd_logic CMOS | reference current above half its value |
+| bias_ok | out | vdd_logic CMOS | reference current above a fixed threshold, set near half its typical value |
 | vcc, vdd_logic, gnd | supply | 2.3 to 2.7 V, 1.08 to 1.32 V | |
 
-A search may start only once vcc is at least 2.3 V and the LO is present; bias_ok alone does not say that the supply or the LO is valid. A new start repeats the search. The calibration FSM that drives these pins, and its own ports, are described in `doc/logic.rst` and `doc/datasheet.rst`.
+A search may start only once vcc is at least 2.3 V and the LO is present, having risen to full amplitude over at least 5 ns; bias_ok alone does not say that the supply or the LO is valid. A new start repeats the search. The calibration FSM that drives these pins, and its own ports, are described in `doc/logic.rst` and `doc/datasheet.rst`.
 
 ## Benches
 
