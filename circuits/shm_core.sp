@@ -5,15 +5,18 @@
 xmref ib ib gnd gnd sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xmlev sink ib gnd gnd sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
-* RF base level, 0.65 V below vcc
-* The drop is PTAT (0.51 V at -40 C, 0.80 V at 95 C). It sets LO Vce between
-* 0.63 V (2.3 V, 95 C) and 1.40 V (2.7 V, -40 C, -12 dBm RF), and RF Vce near 0.8 V.
-xrlev vcc vrb gnd rppd w=1u l=21.6u
+* RF base level, 0.57 to 0.75 V below vcc
+* The level splits the supply between the two device rows. The class-C pulses dip
+* the group nodes, and at -12 dBm the IF swings up, so the RF quad needs the larger
+* share at 2.7 V: it sees at most 1.47 V there (slow_cold), while the LO devices
+* keep 0.66 V at slow_hot.
+xrlev vcc vrb gnd rppd w=1u l=15.3u
 xcdec vrb gnd cap_cmim w=10u l=10u
 
-* sink drain protection, 0.45 to 1.11 V over corners
+* sink drain protection: xrdrop takes back what xrlev gives up, so the drain
+* stays near 1 V at 2.7 V and -40 C
 xqdrop vrb vrb drop gnd npn13G2 Nx=1
-xrdrop drop sink gnd rppd w=1u l=9.4u
+xrdrop drop sink gnd rppd w=1u l=15.7u
 
 * RF base feeds, 5 kOhm against 270 ohm of base input at 81 GHz
 xrbp vrb rfp gnd rppd w=1u l=19.1u

@@ -377,3 +377,36 @@ first order after every breakpoint (an untrimmed run went from 997 to 1893
 points). Merging the extracted quadrant's parallel fingers into single devices,
 in a copy of its extracted netlist, took 9% off the device load of an LO-path
 transient, too little to redraw the quadrant for.
+
+Conversion gain lost with fast devices away from the cold end
+--------------------------------------------------------------
+With ff devices and bcs passives the chain read -11.1 dB at 27 C and 2.5 V and
+-12.4 dB at 95 C and 2.3 V (mid-scale codes), against -3.0 dB at tt and
+-4.8 dB at fast_cold. The locked corners pair fast devices with -40 C only, and
+the core's block bench drives the LO bases with sines, so neither showed it.
+The limiter's outputs were nearly square with fast devices, the line follower
+passed the flat tops and its active pull-down sharpened the troughs, so the
+core bases carried a second harmonic of 17% in the phase that flattens the
+peak (lo0 at ff 27 C: 237, 41 and 19 mV at 20, 40 and 60 GHz). Each class-C
+pulse then lasted nearly one 80 GHz period, where its fourth harmonic cancels.
+In a single-driver testbench replaying the chain's adder swing, the 80 GHz
+collector current of one LO transistor was 0.054 mA at tt, 0.034 mA at ff
+27 C and 0.017 mA at ff 95 C, at the same average current.
+
+Four changes were tried on that testbench and dropped. A plain sink in place
+of the active pull-down, and 10 to 30 fF on the limiter outputs alone, each
+helped the fast cases but cost slow_hot about 3 dB of the 80 GHz current,
+where the chain had 0.1 dB to spare. A 0.3 to 0.7 nH inductor in series with
+the class-C coupler raised the swing, but the replica no longer saw the same
+drive, so the average current rose threefold. Driving the pull-down earlier
+through a lower base resistance changed little. The fix is a larger limiter
+swing (390 in place of 300 Ohm) with 3 fF on each output, which took the
+testbench's current to 0.128, 0.109 and 0.121 mA and slow_hot from 0.065 to
+0.083 mA, with no change of the line phases' sensitivity to the limiter and
+base capacitances.
+
+The stronger pulses dip the group nodes further, and at -12 dBm the RF quad
+then reached 1.57 V of Vce at 2.7 V (``stress``, slow_cold). The RF base level
+was raised by about 0.17 V, and the level sink's series resistor grew by what
+the level resistor gave up, which left 1.47 V and gave the LO devices 0.66 V
+at slow_hot in place of 0.52 V.
