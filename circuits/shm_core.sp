@@ -5,18 +5,18 @@
 xmref ib ib gnd gnd sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xmlev sink ib gnd gnd sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
-* RF base level, 0.57 to 0.75 V below vcc
+* RF base level, 0.7 to 1.0 V below vcc
 * The level splits the supply between the two device rows. The class-C pulses dip
 * the group nodes, and at -12 dBm the IF swings up, so the RF quad needs the larger
-* share at 2.7 V: it sees at most 1.47 V there (slow_cold), while the LO devices
-* keep 0.66 V at slow_hot.
-xrlev vcc vrb gnd rppd w=1u l=15.3u
+* share at 2.7 V: it sees at most 1.49 V there (slow_cold), while the LO devices
+* keep 0.56 V at slow_hot.
+xrlev vcc vrb gnd rppd w=1u l=19.5u
 xcdec vrb gnd cap_cmim w=10u l=10u
 
 * sink drain protection: xrdrop takes back what xrlev gives up, so the drain
 * stays near 1 V at 2.7 V and -40 C
 xqdrop vrb vrb drop gnd npn13G2 Nx=1
-xrdrop drop sink gnd rppd w=1u l=15.7u
+xrdrop drop sink gnd rppd w=1u l=11.5u
 
 * RF base feeds, 5 kOhm against 270 ohm of base input at 81 GHz
 xrbp vrb rfp gnd rppd w=1u l=19.1u

@@ -399,14 +399,25 @@ helped the fast cases but cost slow_hot about 3 dB of the 80 GHz current,
 where the chain had 0.1 dB to spare. A 0.3 to 0.7 nH inductor in series with
 the class-C coupler raised the swing, but the replica no longer saw the same
 drive, so the average current rose threefold. Driving the pull-down earlier
-through a lower base resistance changed little. The fix is a larger limiter
-swing (390 in place of 300 Ohm) with 3 fF on each output, which took the
-testbench's current to 0.128, 0.109 and 0.121 mA and slow_hot from 0.065 to
-0.083 mA, with no change of the line phases' sensitivity to the limiter and
-base capacitances.
+through a lower base resistance changed little. A larger limiter swing with
+3 fF on each output rounds the tops and narrows the pulses at every corner.
 
-The stronger pulses dip the group nodes further, and at -12 dBm the RF quad
-then reached 1.57 V of Vce at 2.7 V (``stress``, slow_cold). The RF base level
-was raised by about 0.17 V, and the level sink's series resistor grew by what
-the level resistor gave up, which left 1.47 V and gave the LO devices 0.66 V
-at slow_hot in place of 0.52 V.
+The first cut of that fix (390 Ohm loads) gave 3.2, -5.3, 1.1 and 5.0 dB at
+tt, slow_hot, slow_cold and fast_cold and 3.5 and 2.5 dB at the two fast
+crossings (chain), but failed three other benches. The stronger pulses dip
+the group nodes, and at -12 dBm the RF quad reached 1.57 V of Vce at 2.7 V
+(``stress``, slow_cold). Raising the RF base level by 0.17 V held it at
+1.47 V, but one mismatch draw at fast_cold (seed 11 of ``yield``) then found
+no operating point, with gmin and source stepping both failing, and a raise
+of about 0.12 V did the same. And ``trim_range`` read a largest step of
+1.39 degrees at slow_hot. The limiter is now on 345 Ohm and the level is
+raised by about 0.06 V. That gave 0.1 and -0.8 dB at the fast crossings and
+-6.3 dB at slow_hot (-6.9 dB before), with 1.49 V at slow_cold in ``stress``
+(1.49 V before), and the mismatch draw converges.
+
+The 1.39 degrees was a settling error of the bench, not of the circuit.
+With every code held for 3 ns the steps at slow_hot were 0.98 to 1.01
+degrees before and after the driver change. The bench stepped a code every
+0.25 ns, and the first step after its settled start carried the transient of
+the code step (0.2 degree with the old driver, 0.4 degree with the new). Each
+code now settles for 0.35 ns, which read 1.01 degrees at most.

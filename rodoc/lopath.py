@@ -61,9 +61,11 @@ def untrimmed(runner):
 
 
 def trim_range(runner):
+    # 0.35 ns a code: after 0.15 ns the first step at slow_hot read 0.4 degree above
+    # the 1.0 degree that each code gives when it is held for 3 ns
     plan = Plan(
         [first(Segment((0,) * 4, window=0.1e-9), settle=2e-9)]
-        + [Segment((code,) * 4, settle=0.15e-9, window=0.1e-9) for code in range(1, 13)]
+        + [Segment((code,) * 4, settle=0.35e-9, window=0.1e-9) for code in range(1, 13)]
     )
     waves = runner.run("trim_range", plan, LO_LINES)
     gaps = np.array([[adder_gap(line_phases(waves, w), k) for k in range(4)] for w in plan.windows()])
