@@ -6,10 +6,7 @@ Each block's shortest bench was run once more where the specification's
 ranges cross: fast devices hot at the low supply, typical devices against
 slow and fast passives, and slow cold devices against fast passives. The
 runs are ``make crossings`` (``benches/crossings/crossings.toml``), taken on
-the schematics of the working tree over commit d34ce74, which became commit
-da3081a. The detector's run came last, on the detector of da3081a; the others
-ran while the detector still had its first always-on cells, without the idle
-crossed lower pair that each cell now adds to the taps' load.
+the circuits of commit 864d0bc.
 
 .. list-table::
    :header-rows: 1
@@ -72,28 +69,28 @@ Results
      - 1.71, -0.76
    * - quadrant, ``quadrant`` (schematic)
      - range a side (deg), steps (deg)
-     - 6.37, 1.06 to 1.08
-     - 6.03, 1.00 to 1.04
-     - 5.77, 0.96 to 0.98
-     - 5.03, 0.82 to 0.85
+     - 6.34, 1.05 to 1.08
+     - 5.99, 1.00 to 1.06
+     - 5.74, 0.95 to 0.97
+     - 4.99, 0.83 to 0.85
    * - lo_driver, ``lo_driver_tb``
      - last-stage swing over I*R, core-base swing (mV)
-     - 1.10, 281
-     - 1.07, 215
-     - 1.14, 232
-     - 1.10, 166
+     - 1.00, 286
+     - 0.94, 213
+     - 1.03, 236
+     - 1.00, 169
    * - lo_driver, ``lo_driver_tb``
      - smallest and largest Vce (V)
-     - 0.28, 1.43
-     - 0.50, 1.41
+     - 0.25, 1.43
+     - 0.50, 1.40
      - 0.49, 1.40
-     - 0.63, 1.33
+     - 0.60, 1.32
    * - rf_match, shm_core, if_buffer, ``core_tb``
      - gain of the core alone (dB), in-band S11 (dB)
-     - 0.8, -9.2
-     - 5.0, -15.3
-     - 3.5, -13.4
-     - 3.8, -12.7
+     - 0.5, -8.0
+     - 4.9, -15.7
+     - 3.5, -13.7
+     - 3.8, -12.8
    * - detector, ``detector_settling``
      - cmp right after (ns)
      - 14.0
@@ -101,14 +98,24 @@ Results
      - 13.8
      - 15.9
 
-Every block still works at every crossing. Two figures need attention:
+Three figures need attention, and each is listed in ``signoff/pending``:
 
-* At fast_hot_low a device of the LO driver reaches 0.28 V of Vce. It is
-  listed in ``signoff/pending`` (``crossing_lo_driver_vce``) and is not kept
-  as a row yet, because the driver is to be redrawn for current.
-* At slow_cold_passives_bcs the quadrant's range is 5.03 degrees a side,
-  just above the 5 degrees of the trim_range row, with steps of 0.82 to
-  0.85 degree. It is not a row of its own; the trim_range row judges the
+* At fast_hot_low the LO driver's pull-down sink reaches 0.25 V of Vce at
+  the line's trough (``crossing_lo_driver_vce``). Its level cannot simply
+  move down, because the same sink sees 1.44 V at fast_cold and 2.7 V.
+* At fast_hot_low the core's block bench reads 0.5 dB, with 0.40 V on the
+  RF quad and an in-band S11 of -8.0 dB. Its LO stand-in sets the groups'
+  bias from a fixed level, which at fast devices and 95 C makes the bench
+  draw 16.5 mA against 8.6 to 11.5 mA at the other crossings and nearly
+  saturates the RF quad. In the whole chain the drivers' replica loops set
+  that current, and the
+  chain at the same conditions reads -0.8 dB at mid-scale codes with at least
+  0.86 V on the RF quad (``signoff sim`` of ``chain`` at fast_cold with
+  95 C and 2.3 V on the same circuits). The gain there is held by the row
+  ``conversion_gain_fast_hot_low``.
+* At slow_cold_passives_bcs the quadrant's range is 4.99 degrees on its
+  short side, under the 5 degrees of the trim_range row, with steps of 0.83
+  to 0.85 degree (``crossing_trim_range``). The trim_range row judges the
   locked corners.
 
 The quadrant figures here are from its schematic, because the crossings

@@ -6,7 +6,7 @@ RODOC is a 4x subharmonic downconverter for a 76 to 84 GHz E-band receiver in IH
 Design
 ------
 
-The LO enters an active balun (a common-base and a common-emitter npn13G2 pair) and a two-stage RC polyphase filter with emitter-follower buffers, which give four quadrature lines. Four quadrants each hold a 0-degree adder and a 45-degree adder, so eight lines leave them: line 2k from quadrant k's 0-degree adder and line 2k+1 from its 45-degree adder. One quadrant is drawn in common centroid and every LO-path simulation uses its extraction. Each line has its own driver: two RC-degenerated gain stages, a limiter whose tail current is PTAT on rppd (so the swing follows kT/q), and a line follower with an active pull-down. The drivers feed the core's eight LO transistors through couplers, with a class-C bias loop a line that sets each transistor's average current from a quarter-size replica.
+The LO enters an active balun (a common-base and a common-emitter npn13G2 pair) and a two-stage RC polyphase filter with emitter-follower buffers, which give four quadrature lines. Four quadrants each hold a 0-degree adder and a 45-degree adder, so eight lines leave them: line 2k from quadrant k's 0-degree adder and line 2k+1 from its 45-degree adder. One quadrant is drawn in common centroid and every LO-path simulation uses its extraction. Each line has its own driver: two RC-degenerated gain stages, a limiter whose tail current is PTAT on rppd (so the swing follows kT/q) and whose outputs carry a small capacitor that rounds the limited tops, and a line follower with an active pull-down. A square LO at the core bases would make each class-C pulse last a whole 80 GHz period, where its fourth harmonic cancels. The drivers feed the core's eight LO transistors through couplers, with a class-C bias loop a line that sets each transistor's average current from a quarter-size replica.
 
 The core is a modified Gilbert cell: the RF pair sits on top, and two groups of four LO-driven npn13G2 below it switch at four times the LO frequency. An emitter-follower IF buffer drives the 50 Ohm loads. The RF match and the LO-swing inductors are lumped models with a Q of 10.
 

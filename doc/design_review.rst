@@ -330,3 +330,72 @@ Python sums, before the change landed.
        timed search runs against the model through d_cosim. The FSM reads
        cmp six clocks after a code step, so the row allows 60 ns.
      - ``detector_settling`` row (60 ns); ``fsm`` bench.
+
+Review of the LO waveform change
+--------------------------------
+
+The plan reviewed here raised the LO driver's limiter loads from 300 to
+390 Ohm with 3 fF on each output, which departs from the plan's node poles
+and its 90% of I*R. A fresh reviewer worked it through with the specification
+alone, by hand, before the change landed. The loads that landed are 345 Ohm,
+with the core's RF base level about 0.06 V higher (row W4). Row W0 is the
+fault that prompted the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 32 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W0
+     - fatal
+     - With ff devices at 27 C, and at 95 C and 2.3 V, the core bases see a
+       nearly square LO and each class-C pulse lasts an 80 GHz period
+       (-11.1 and -12.4 dB).
+     - Larger, rounded limiter swing (``doc/failures.rst``).
+     - ``conversion_gain_fast_hot_low``, ``conversion_gain_fast_typical``.
+   * - W1
+     - fatal
+     - The supply current at tt is 87.4 mA against 80 mA.
+     - None in this change, which adds no current. The row was unmet before
+       and stays open.
+     - ``supply_current`` row, ``signoff/pending``.
+   * - W2
+     - serious
+     - The limiter reaches 0.64 of its new I*R at slow_hot, so the linear
+       path's spread reaches the core, and the LO band edge at 20.75 GHz
+       with slow passives could take slow_hot below -7 dB.
+     - None to the circuit. With 345 Ohm the gain at slow_hot rose from
+       -6.9 to -6.3 dB, and copies of the chain deck at slow_hot read -8.9 dB
+       at 20.75 GHz and -3.5 dB at 18.75 GHz, against -9.1 and -4.8 dB before
+       the change. The upper edge misses -7 dB before and after, outside the
+       rows, which are at 81 GHz.
+     - ``conversion_gain`` row at slow_hot; ``band_edge_gain`` in
+       ``signoff/pending``.
+   * - W3
+     - serious
+     - The smallest Vce in the chain at ff, 95 C and 2.3 V is 0.19 V.
+     - None in this change. The device is a detector cell's quad device,
+       which is idle in operation; the driver's pull-down sink reaches 0.22 V
+       at that crossing.
+     - ``chain`` prints ``vce_min_v``; ``crossing_lo_driver_vce`` in
+       ``signoff/pending``; ``doc/crossings.rst``.
+   * - W4
+     - serious
+     - A larger swing may take an npn13G2 past 1.5 V at 2.7 V.
+     - The stress bench found the RF quad at 1.57 V at slow_cold with
+       390 Ohm, from the deeper dips of the group nodes and the larger IF
+       swing at -12 dBm. A 0.17 V higher RF base level held it, but cost a
+       mismatch draw its operating point at fast_cold, so the loads are
+       345 Ohm and the level is about 0.06 V higher, which gives 1.42 to
+       1.49 V at the four corners.
+     - ``vce_max`` row.
+   * - W5
+     - serious
+     - The two new rows each run the search and the chain once more.
+     - None. They run ``calibrated`` at two more conditions, which the
+       README's bench table counts.
+     - ``sim_budget`` in ``signoff/pending``.

@@ -23,7 +23,7 @@ corner that signoff gives it.
 
 1. A resistor-only deck checks that rppd makes noise in .noise (see below).
 2. A transient of the whole receiver with the RF off and mid-scale codes
-   records the eight core LO bases over two LO periods after 1.4 ns. It also
+   records the eight core LO bases over two LO periods after 2.0 ns. It also
    records the far ends of the elements between each base and its driver, and
    the thermal node of every npn13G2 in the core, the IF buffer and the bias
    block.

@@ -13,7 +13,7 @@ bias --> every HBT stage, bias_ok        rtl/calib_fsm.sv --> cal0..cal3, sel, s
 
 The circuits are hand-written SPICE subcircuits in `circuits/`, one leaf block a file; `lo_path.sp` and `rodoc.sp` are the two levels above them. The HBT stages run from 2.3 to 2.7 V and the code logic from 1.2 V. One quadrant (a 0-degree and a 45-degree adder with their calibration arrays) is drawn in common centroid by `layout/quadrant.py`, and every LO-path bench simulates its extracted netlist. The calibration FSM is synthesisable SystemVerilog in `rtl/`, and a phase-domain model of the whole IP without carrier is Verilog-A in `model/`, compiled by OpenVAF. `doc/datasheet.rst` describes the IP as an SoC team integrates it.
 
-The LO drivers limit in three stages (two RC-degenerated gain stages and a PTAT limiter on rppd), so the LO swing at the core follows kT/q rather than the linear path's gain. The detector multiplies the taps in eight always-on Gilbert cells, two a quadrant, so no line sees its load change with sel, swap or det_en. Each cell has a straight and a crossed lower pair, and swap moves the cell's tail from one to the other: the product changes sign inside the cell, and the mean of the two search passes cancels the offsets of the loads, the tails, the mux and the comparator. The cells' switching offsets act like line delays and are not cancelled, which leaves 1.1 degrees sigma at slow_hot (`doc/detector.rst`).
+The LO drivers limit in three stages (two RC-degenerated gain stages and a PTAT limiter on rppd), so the LO swing at the core follows kT/q rather than the linear path's gain. A small capacitor on each limiter output rounds the limited tops, because a square LO at the core bases makes each class-C pulse last a whole 80 GHz period, where its fourth harmonic cancels. The detector multiplies the taps in eight always-on Gilbert cells, two a quadrant, so no line sees its load change with sel, swap or det_en. Each cell has a straight and a crossed lower pair, and swap moves the cell's tail from one to the other: the product changes sign inside the cell, and the mean of the two search passes cancels the offsets of the loads, the tails, the mux and the comparator. The cells' switching offsets act like line delays and are not cancelled, which leaves 1.1 degrees sigma at slow_hot (`doc/detector.rst`).
 
 ## Results
 
