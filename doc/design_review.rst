@@ -379,7 +379,7 @@ fault that prompted the change.
      - serious
      - The smallest Vce in the chain at ff, 95 C and 2.3 V is 0.19 V.
      - None in this change. The device is a detector cell's quad device,
-       which is idle in operation; the driver's pull-down sink reaches 0.22 V
+       which is idle in operation; the driver's pull-down sink reaches 0.25 V
        at that crossing.
      - ``chain`` prints ``vce_min_v``; ``crossing_lo_driver_vce`` in
        ``signoff/pending``; ``doc/crossings.rst``.
