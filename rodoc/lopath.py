@@ -60,15 +60,25 @@ def untrimmed(runner):
     print(f"iq_balance_db = {balance:.4f}")
 
 
-def trim_range(runner):
+def trim_plan():
+    """All thirteen codes in one transient, every adder on the same code."""
     # 0.35 ns a code: after 0.15 ns the first step at slow_hot read 0.4 degree above
     # the 1.0 degree that each code gives when it is held for 3 ns
-    plan = Plan(
+    return Plan(
         [first(Segment((0,) * 4, window=0.1e-9), settle=2e-9)]
         + [Segment((code,) * 4, settle=0.35e-9, window=0.1e-9) for code in range(1, 13)]
     )
+
+
+def trim_gaps(waves, plan):
+    """Each adder's 0-to-45 gap in each window of the plan."""
+    return np.array([[adder_gap(line_phases(waves, w), k) for k in range(4)] for w in plan.windows()])
+
+
+def trim_range(runner):
+    plan = trim_plan()
     waves = runner.run("trim_range", plan, LO_LINES)
-    gaps = np.array([[adder_gap(line_phases(waves, w), k) for k in range(4)] for w in plan.windows()])
+    gaps = trim_gaps(waves, plan)
 
     # a step that shrinks the spacing is printed, not refused: the range rows judge it
     steps = np.diff(gaps, axis=0)

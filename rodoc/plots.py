@@ -16,7 +16,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from rodoc import figures, lopath, qsearch  # noqa: E402
-from rodoc.bench import Plan, Segment, first  # noqa: E402
 from rodoc.phase import read_wrdata  # noqa: E402
 
 CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold"]
@@ -58,12 +57,8 @@ def search_spacing(run, corner):
 
 def trim_gaps(run, corner):
     """Each adder's 0-to-45 gap at the thirteen codes, as the trim_range bench steps them."""
-    plan = Plan(
-        [first(Segment((0,) * 4, window=0.1e-9), settle=2e-9)]
-        + [Segment((code,) * 4, settle=0.15e-9, window=0.1e-9) for code in range(1, 13)]
-    )
     waves = read_wrdata(run / "trim_range" / corner / "trim_range.txt")
-    return np.array([[lopath.adder_gap(lopath.line_phases(waves, w), k) for k in range(4)] for w in plan.windows()])
+    return lopath.trim_gaps(waves, lopath.trim_plan())
 
 
 def plot_spacing(run, out):
