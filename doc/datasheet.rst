@@ -99,12 +99,12 @@ Ports
 Modes
 -----
 
-In operation det_en is low, the codes hold, and the detector's cells and taps stay biased, so no line's load changes between calibration and operation. At power-up the SoC raises start once vcc is at least 2.3 V and the LO is present. The LO must rise to full amplitude over 5 ns or more, because an LO that steps on at 2.7 V takes the IF followers past the specification's 1.5 V Vce while the class-C bias loops settle. The FSM waits for bias_ok to have been high for 512 clocks (a fall restarts the count), sets every code to 6, raises det_en one decision early, and searches quadrants 0 to 3. A loss of bias_ok during a search stops it, returns the codes to 6 and runs the search again once bias_ok has settled. A pass that ends at code 0 or 12 sets range_end, which tells the SoC that the adder's error was beyond the trim range. The supply current during calibration is within 0.1 mA of that in operation (88.0 mA at tt in both, ``calibrated`` over the search's readings and ``chain``).
+In operation det_en is low, the codes hold, and the detector's cells and taps stay biased, so no line's load changes between calibration and operation. At power-up the SoC raises start once vcc is at least 2.3 V and the LO is present. The LO must rise to full amplitude over 5 ns or more, because an LO that steps on at 2.7 V takes the IF followers past the specification's 1.5 V Vce while the class-C bias loops settle. The FSM waits for bias_ok to have been high for 512 clocks (a fall restarts the count), sets every code to 6, raises det_en one decision early, and searches quadrants 0 to 3. A loss of bias_ok during a search stops it, returns the codes to 6 and runs the search again once bias_ok has settled. A pass that ends at code 0 or 12 sets range_end, which tells the SoC that the adder's error was beyond the trim range. The supply current during calibration is within 0.2 mA of that in operation (87.9 and 87.8 mA at tt, ``calibrated`` over the search's readings and ``chain``).
 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the whole run of ``.ci/run`` on commit 130fcc5 in a clean clone (both sign-off configurations SIGNOFF OPEN). The transistor figures are from the schematics with the drawn quadrant simulated from its extraction. The model's figures use parameters that its bench fitted from transistor runs at the same corner. The noise figure is an estimate from .noise at frozen LO phases, because ngspice has no periodic noise analysis.
+Every figure below comes from the whole run of ``.ci/run`` on commit c0e0393 in a clean clone (both sign-off configurations SIGNOFF OPEN). The transistor figures are from the schematics with the drawn quadrant simulated from its extraction. The model's figures use parameters that its bench fitted from transistor runs at the same corner. The noise figure is an estimate from .noise at frozen LO phases, because ngspice has no periodic noise analysis.
 
 .. list-table:: Every row at the four corners (tt, slow_hot, slow_cold, fast_cold)
    :header-rows: 1
@@ -119,35 +119,44 @@ Every figure below comes from the whole run of ``.ci/run`` on commit 130fcc5 in 
      - Source
      - Bench
    * - Conversion gain, -30 dBm RF, mid-scale codes
-     - -2.96
-     - -6.88
-     - -1.75
-     - -4.81
+     - 1.21
+     - -6.30
+     - -0.10
+     - 1.88
      - at least -7 dB
      - dB
      - schematic, extracted quadrant
      - chain
    * - Conversion gain, searched codes
-     - -2.96
-     - -6.87
-     - -1.75
-     - -4.81
+     - 1.21
+     - -6.29
+     - -0.09
+     - 1.88
+     - at least -7 dB
+     - dB
+     - schematic, extracted quadrant
+     - calibrated
+   * - Conversion gain, searched codes, ff with bcs passives at 95 C and 2.3 V, and at 27 C and 2.5 V
+     - 
+     - 
+     - 
+     - -0.81 and 0.07
      - at least -7 dB
      - dB
      - schematic, extracted quadrant
      - calibrated
    * - Worst-adder spacing error, searched codes
-     - 0.76
-     - 0.99
-     - 0.73
-     - 1.15
+     - 0.68
+     - 0.97
+     - 0.83
+     - 1.14
      - at most 2 deg
      - deg
      - schematic, extracted quadrant
      - calibrated
    * - Worst-adder spacing error, 5 mismatch seeds
      - 
-     - 2.64 to 3.85 (5 over)
+     - 2.13 to 4.45 (5 over)
      - 
      - 
      - at most 2 deg (unmet)
@@ -156,7 +165,7 @@ Every figure below comes from the whole run of ``.ci/run`` on commit 130fcc5 in 
      - trimmed
    * - Before-trim spread, 20 seeds, mean +/- 3 sigma
      - 
-     - -9.1 to +7.4
+     - -7.9 to +7.9
      - 
      - 
      - stretch, +/-5 deg (unmet)
@@ -164,34 +173,34 @@ Every figure below comes from the whole run of ``.ci/run`` on commit 130fcc5 in 
      - schematic, extracted quadrant
      - untrimmed
    * - Calibration range, worst adder and side
-     - 5.92
-     - 5.75
-     - 5.29
-     - 6.15
+     - 5.97
+     - 5.79
+     - 5.31
+     - 6.16
      - at least 5 deg
      - deg
      - schematic, extracted quadrant
      - trim_range
    * - Largest calibration step
-     - 1.13
-     - 1.21
-     - 1.06
-     - 1.10
+     - 1.02
+     - 1.01
+     - 0.92
+     - 1.08
      - at most 1.25 deg
      - deg
      - schematic, extracted quadrant
      - trim_range
    * - LO-to-IF isolation
-     - 49.9
-     - 50.7
-     - 48.3
-     - 52.8
+     - 49.7
+     - 50.4
+     - 49.2
+     - 53.4
      - at least 40 dB
      - dB
      - schematic, extracted quadrant
      - calibrated
    * - Supply current at 2.5 V, det_en low
-     - 88.0
+     - 87.8
      - 
      - 
      - 
@@ -200,10 +209,10 @@ Every figure below comes from the whole run of ``.ci/run`` on commit 130fcc5 in 
      - schematic, extracted quadrant
      - chain
    * - Largest npn13G2 Vce at 2.7 V, -12 dBm RF, settled
-     - 1.436
-     - 1.465
-     - 1.489
-     - 1.456
+     - 1.423
+     - 1.468
+     - 1.493
+     - 1.445
      - at most 1.5 V
      - V
      - schematic, extracted quadrant
@@ -236,37 +245,37 @@ Every figure below comes from the whole run of ``.ci/run`` on commit 130fcc5 in 
      - schematic
      - detector_settling
    * - Model less transistors, conversion gain
-     - +0.41
-     - -0.07
-     - -0.07
-     - -0.90
+     - +0.05
+     - -0.02
+     - -0.09
+     - +0.10
      - within 1 dB
      - dB
      - model against schematic
      - model
    * - Input 1 dB compression point
      - -14.0
-     - -10.3
-     - -15.9
-     - -17.9
+     - -10.1
+     - -15.8
+     - -17.4
      - stretch, at least -12 dBm (unmet)
      - dBm
      - model
      - model
    * - Calibration yield, 500 draws
-     - 47.4
-     - 24.0
-     - 18.0
-     - 68.0
+     - 27.0
+     - 10.8
+     - 13.0
+     - 37.2
      - at least 95% (unmet)
      - %
      - model and FSM, spreads from schematic runs
      - yield
    * - DSB noise figure (estimate)
-     - 25.2
-     - 29.8
-     - 23.3
-     - 25.6
+     - 20.9
+     - 29.1
+     - 21.3
+     - 19.1
      - stretch, at most 16 dB (unmet)
      - dB
      - schematic, frozen-phase .noise
@@ -300,24 +309,24 @@ Every figure below comes from the whole run of ``.ci/run`` on commit 130fcc5 in 
      - 0
      - flow
 
-The LO swing at the core bases is 208, 184, 139 and 190 mV at the four corners (8.06, 5.79, 6.92 and 9.48 kT/q). Each adder's untrimmed spacing error has a sigma of 1.58, 1.21, 1.53 and 2.02 degrees over the 20 seeds at slow_hot. The drawn quadrant alone, between the real polyphase outputs and the drivers' inputs, gives a calibration range of 5.80, 5.49, 5.10 and 5.89 degrees at the four corners (``quadrant`` bench of the drawn quadrant's configuration, same run). Over 20 seeds at slow_hot the trimmed spacing error was 1.20 to 5.17 degrees, with 4 seeds within 2 degrees (``make trimmed-20``, ``doc/sweeps.rst``).
+The LO swing at the core bases is 209, 181, 138 and 194 mV at the four corners (8.09, 5.70, 6.87 and 9.66 kT/q). Each adder's untrimmed spacing error has a sigma of 1.52, 1.63, 1.97 and 1.73 degrees over the 20 seeds at slow_hot. With ff devices and bcs passives the searched codes give -0.81 dB at 95 C and 2.3 V and 0.07 dB at 27 C and 2.5 V, with spacing errors of 1.22 and 1.16 degrees. The drawn quadrant alone, between the real polyphase outputs and the drivers' inputs, gives a calibration range of 5.80, 5.48, 5.10 and 5.89 degrees at the four corners (``quadrant`` bench of the drawn quadrant's configuration, same run). Over 20 seeds at slow_hot the trimmed spacing error was 1.20 to 5.17 degrees, with 4 seeds within 2 degrees (``make trimmed-20``, ``doc/sweeps.rst``).
 
 Plots
 -----
 
-The plots are drawn by ``make plots`` (``rodoc/plots.py``) from the run folders of the whole run on commit 130fcc5, and the layout by ``layout/plot.py`` from the quadrant's GDS.
+The plots are drawn by ``make plots`` (``rodoc/plots.py``) from the run folders of the whole run on commit c0e0393, and the layout by ``layout/plot.py`` from the quadrant's GDS.
 
 .. figure:: spacing_search.png
 
-   Gap errors of the eight lines at mid-scale codes (the search's first reading) and at the searched codes, at each corner (``calibrated``, whole run on commit 130fcc5).
+   Gap errors of the eight lines at mid-scale codes (the search's first reading) and at the searched codes, at each corner (``calibrated``, whole run on commit c0e0393).
 
 .. figure:: phase_code.png
 
-   The 0-to-45 gap against code, the mean of the four adders at each corner (``trim_range``, whole run on commit 130fcc5).
+   The 0-to-45 gap against code, the mean of the four adders at each corner (``trim_range``, whole run on commit c0e0393).
 
 .. figure:: gain_corners.png
 
-   Conversion gain at mid-scale codes, at the searched codes and from the model, at each corner (whole run on commit 130fcc5).
+   Conversion gain at mid-scale codes, at the searched codes and from the model, at each corner (whole run on commit c0e0393).
 
 .. figure:: quadrant_layout.png
 
@@ -328,8 +337,8 @@ Open items
 
 The rows below are unmet, and ``signoff/pending`` lists each with its best figure.
 
-- Supply current: 88.0 mA at tt against 80 mA. The LO drivers take 42 mA of it, and the polyphase followers, the quadrants and the IF buffer most of the rest.
-- Spacing error with mismatch and calibration yield: the lines carry 0.8 to 1.0 degree sigma each before trim and the detector leaves 1.3 to 3.1 degrees sigma of uncancelled skew (``yield``, two seeds a corner), so 18 to 68% of the draws end within 2 degrees. In the previous whole run (commit 08d3ba1), before the quadrant gained its level diode, after which every fixed seed drew different values, the same two seeds a corner gave 1.2 to 1.6 degrees a line and 10 to 32%, which shows how loosely two seeds set a spread (``doc/yield.rst``). Trimmable 0-degree lines and a detector whose neighbours exchange selectors between the passes are the next steps, and both change the architecture.
+- Supply current: 87.8 mA at tt against 80 mA. The LO drivers take 42 mA of it, and the polyphase followers, the quadrants and the IF buffer most of the rest.
+- Spacing error with mismatch and calibration yield: the lines carry 0.7 to 0.9 degree sigma each before trim and the detector leaves 2.1 to 3.8 degrees sigma of uncancelled skew (``yield``, two seeds a corner), so 11 to 37% of the draws end within 2 degrees. The skew grew with the rounder LO that the fast-device fix gives the taps (1.3 to 3.1 degrees and 18 to 68% in the whole run on commit 130fcc5), probably because the cells' switching offsets are read against the slope of the taps' edges, which no run has yet separated (``doc/yield.rst``). Trimmable 0-degree lines and a detector whose neighbours exchange selectors between the passes are the next steps, and both change the architecture.
 - Input compression point (model) and DSB noise figure (estimate), both stretch rows: the RF quad's shot noise and the core's headroom set them.
 - The whole sign-off takes over 30 minutes on 8 cores and over 200 CPU-minutes.
 

@@ -329,7 +329,8 @@ raised the gain by 0.56 dB, and the LO-path runs at 1.5 ps steps give the taps'
 fourth harmonic about 9% low. The core bench now replays the LO path's tap
 waveform, corrected harmonic by harmonic until the taps carry it within 0.3%,
 and the gain law is a quadratic in the log of the swing. At fast_cold the
-model still reads 0.9 dB under the chain.
+model read 0.9 dB under the chain until the limiter change of commit 864d0bc,
+and 0.10 dB above it in the whole run on commit c0e0393.
 
 Compression and swing laws too soft
 -----------------------------------
@@ -421,3 +422,12 @@ degrees before and after the driver change. The bench stepped a code every
 0.25 ns, and the first step after its settled start carried the transient of
 the code step (0.2 degree with the old driver, 0.4 degree with the new). Each
 code now settles for 0.35 ns, which read 1.01 degrees at most.
+
+The rounder LO reaches the detector taps too. In the whole run on commit
+c0e0393 the yield bench's uncancelled detector skew grew from 1.3 to 3.1 to
+2.1 to 3.8 degrees sigma and the calibration yield fell from 18 to 68% to 11
+to 37% (two seeds a corner, ``doc/yield.rst``). A slower edge turns the same
+switching offset of a cell into more degrees, which is the likely cause. Not
+fixed: a class-C drive rounded after the tap would keep the taps' edges, but
+a filter there adds a phase that the search cannot see, and the replica must
+see the same drive.

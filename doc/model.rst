@@ -351,6 +351,11 @@ row of -12 dBm at tt, slow_cold and fast_cold. The four runs took 32.5
 CPU-minutes, over the 25 set for them. The chain run alone takes about 4 of
 the 7 to 10.7 minutes of a corner.
 
+These runs predate the LO driver's larger limiter swing (commit 864d0bc). In
+the whole run on commit c0e0393 the model follows the chain within 0.05,
+0.02, 0.09 and 0.10 dB at tt, slow_hot, slow_cold and fast_cold, and its
+compression point is -14.0, -10.1, -15.8 and -17.4 dBm.
+
 The planted fault ``tests/faults/replica_coupler.patch`` draws the class-C
 replica's coupler at the size of the core coupler. The same command at tt, in
 a copy of commit ebdf289 with the patch applied, gave a chain gain of

@@ -123,9 +123,10 @@ printed as ``lo_step_max_ps``). The tone's truncation error sets the step, and i
 touches no circuit node.
 
 The class-C bias loops of the drivers settle slowly from the operating point
-with the LO off. At 1.4 ns a line is still up to 7 mV below its settled level
-(slow_hot, in the results below), and each millivolt moves the class-C current
-by about 4%. The bench extrapolates each loop's ``vb`` to its settled level
+with the LO off. At 2.0 ns a line is still up to 3.4 mV below its settled
+level (slow_hot, whole run on commit c0e0393; the bench recorded from 1.4 ns
+before the limiter change, after which 1.4 ns left 13 mV there), and each
+millivolt moves the class-C current by about 4%. The bench extrapolates each loop's ``vb`` to its settled level
 from its means over three periods 0.2 ns apart (Aitken's method) and moves the
 line and its bias feed by what is left. It fails if a level does not settle
 geometrically or is more than 10 mV away.
@@ -170,6 +171,12 @@ slow_hot     29.8      -7.09   12.21       0.40        0.51    93.5      0.998  
 slow_cold    23.3      -2.28   10.01       0.69        0.32    94.0      0.998       114
 fast_cold    25.6      -4.50   10.13       0.53        0.32    93.8      0.999       121
 ===========  ========  ======  ==========  ==========  ======  ========  ==========  =========
+
+The runs above predate the LO driver's larger limiter swing (commit 864d0bc).
+In the whole run on commit c0e0393 the estimate is 20.9, 29.1, 21.3 and
+19.1 dB at tt, slow_hot, slow_cold and fast_cold, with the bench's own gain at
+1.28, -6.39, -0.27 and 2.11 dB, and the core's devices give 96 to 97% of the
+output noise.
 
 The four runs took 442 CPU seconds. The 16-phase figure agrees with the
 32-phase one within 0.004 dB at every corner. The level corrections were 3.5,

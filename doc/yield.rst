@@ -29,7 +29,7 @@ Two seeds give eight gap samples and four skew samples a corner, so each sigma i
 Results
 -------
 
-.. list-table:: Whole runs on commits 130fcc5 and, in brackets, 08d3ba1
+.. list-table:: Whole runs on commits c0e0393 and, in brackets, 130fcc5
    :header-rows: 1
 
    * - Figure
@@ -38,39 +38,43 @@ Results
      - slow_cold
      - fast_cold
    * - Line sigma (deg)
-     - 0.97 (1.50)
-     - 0.84 (1.17)
-     - 0.89 (1.51)
-     - 0.88 (1.55)
+     - 0.84 (0.97)
+     - 0.70 (0.84)
+     - 0.84 (0.89)
+     - 0.89 (0.88)
    * - Uncancelled skew sigma (deg)
-     - 1.84 (1.96)
-     - 2.71 (3.03)
-     - 3.08 (2.85)
-     - 1.28 (1.64)
+     - 2.60 (1.84)
+     - 3.83 (2.71)
+     - 3.48 (3.08)
+     - 2.06 (1.28)
    * - Offset sigma at the comparator (mV)
-     - 11.2 (9.3)
-     - 21.9 (16.4)
-     - 8.7 (7.9)
-     - 8.7 (6.7)
+     - 9.1 (11.2)
+     - 15.0 (21.9)
+     - 7.5 (8.7)
+     - 6.1 (8.7)
    * - Detector slope (mV/deg of balance)
-     - 3.76
-     - 4.38
-     - 2.57
-     - 3.38
+     - 3.76 (3.76)
+     - 4.41 (4.38)
+     - 2.61 (2.57)
+     - 3.36 (3.38)
    * - pass_pct (within 2 deg)
-     - 47.4 (24.6)
-     - 24.0 (10.8)
-     - 18.0 (10.4)
-     - 68.0 (32.0)
+     - 27.0 (47.4)
+     - 10.8 (24.0)
+     - 13.0 (18.0)
+     - 37.2 (68.0)
    * - Draws with a pass at a range end (%)
-     - 7.8 (15.0)
-     - 49.6 (38.4)
-     - 39.2 (49.8)
-     - 1.8 (9.8)
+     - 6.0 (7.8)
+     - 36.0 (49.6)
+     - 37.2 (39.2)
+     - 1.4 (1.8)
    * - FSM kept the reference's codes (%)
-     - 99.0 (98.0)
-     - 99.0 (98.8)
-     - 99.4 (99.2)
-     - 98.0 (97.8)
+     - 99.2 (99.0)
+     - 99.0 (99.0)
+     - 97.4 (99.4)
+     - 98.2 (98.0)
 
-Between the two runs the quadrant gained one npn13G2 (its level diode, commit c53e8a0). The nominal figures moved by hundredths of a degree, but every fixed seed gave different mismatch figures, as expected if the draws come from one random sequence taken device by device. The same two seeds a corner now give line sigmas a third lower and about twice the yield, which is the spread of an estimate from two seeds rather than a change of the circuit. The FSM kept the Python reference's codes in 98.0 to 99.4% of the draws; the others have a decision within 1 mV of a threshold, where the model's filter and comparator width decide. The 95th percentile of the residual is 2.7 to 4.5 degrees. At the slow corners 39 to 50% of the draws run a pass to the end of the range, because the offset sigma there is worth three to five code steps of the detector slope. The yield is far below the 95% that the specification asks, and the spreads say why: the uncancelled skew alone is worth one to one and a half degrees of residual per adder, and the lines add to it. The five trimmed transistor seeds at slow_hot of the same run all end above 2 degrees (2.64 to 3.85), and the 20-seed run at slow_hot (``doc/sweeps.rst``, an earlier commit) had 4 seeds of 20 within 2 degrees.
+Between the two runs the LO drivers' limiter went to 345 Ohm with 3 fF on each output, which rounds the LO at the taps as well as at the core bases (commit 864d0bc, ``doc/failures.rst``). The line sigma fell a little, but the uncancelled skew grew at every corner, and so the yield fell. The cells' switching offsets act like delays of the line that they read, and a rounder LO crosses more slowly, so the same offset is worth more degrees. That is the likely cause, but two seeds a corner set each sigma to about 25%, and no run has separated it.
+
+The FSM kept the Python reference's codes in 97.4 to 99.2% of the draws; the others have a decision within 1 mV of a threshold, where the model's filter and comparator width decide. The 95th percentile of the residual is 3.6 to 5.2 degrees. At the slow corners 36 to 37% of the draws run a pass to the end of the range, because the offset sigma there is worth three to five code steps of the detector slope. The yield is far below the 95% that the specification asks, and the spreads say why: the uncancelled skew alone is worth about one to two degrees of residual per adder, and the lines add to it. The five trimmed transistor seeds at slow_hot of the same run all end above 2 degrees (2.13 to 4.45), and the 20-seed run at slow_hot (``doc/sweeps.rst``, an earlier commit) had 4 seeds of 20 within 2 degrees.
+
+Earlier, between the runs on commits 08d3ba1 and 130fcc5, the quadrant gained one npn13G2 (its level diode). The nominal figures moved by hundredths of a degree, but every fixed seed drew different mismatch values, and the same two seeds a corner gave line sigmas a third lower and about twice the yield, which is the spread of an estimate from two seeds rather than a change of the circuit.
