@@ -391,7 +391,8 @@ fault that prompted the change.
        swing at -12 dBm. A 0.17 V higher RF base level held it, but cost a
        mismatch draw its operating point at fast_cold, so the loads are
        345 Ohm and the level is about 0.06 V higher, which gives 1.42 to
-       1.49 V at the four corners.
+       1.49 V at the four corners and 1.47 V with ff devices at 95 C and
+       2.7 V (``signoff sim`` of ``stress`` on commit c0e0393).
      - ``vce_max`` row.
    * - W5
      - serious
