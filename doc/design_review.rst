@@ -217,8 +217,8 @@ cut that prompted the revision, are below.
        trapezoidal 0.5 ps steps on the whole chain (within 0.05 dB), fewer
        PSP devices in the calibration cells and the detector.
      - ``.ci/run`` prints its duration; the README's bench table gives each
-       bench's CPU-minutes from one whole run. The last, on commit b12a65d,
-       took 272 CPU-minutes and 48 minutes, over the budget (``sim_budget``
+       bench's CPU-minutes from one whole run. The last, on commit c0e0393,
+       took 372 CPU-minutes and 67 minutes, over the budget (``sim_budget``
        in ``signoff/pending``).
    * - 19
      - minor
