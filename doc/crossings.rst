@@ -108,10 +108,9 @@ Three figures need attention, and each is listed in ``signoff/pending``:
   bias from a fixed level, which at fast devices and 95 C makes the bench
   draw 16.5 mA against 8.6 to 11.5 mA at the other crossings and nearly
   saturates the RF quad. In the whole chain the drivers' replica loops set
-  that current, and the
-  chain at the same conditions reads -0.8 dB at mid-scale codes with at least
-  0.86 V on the RF quad (``signoff sim`` of ``chain`` at fast_cold with
-  95 C and 2.3 V on the same circuits). The gain there is held by the row
+  that current, and the chain at the same conditions reads -0.8 dB at
+  mid-scale codes with at least 0.86 V on the RF quad (``signoff sim`` of
+  ``chain`` at fast_cold with 95 C and 2.3 V on the same circuits). The gain there is held by the row
   ``conversion_gain_fast_hot_low``.
 * At slow_cold_passives_bcs the quadrant's range is 4.99 degrees on its
   short side, under the 5 degrees of the trim_range row, with steps of 0.83

@@ -405,16 +405,20 @@ through a lower base resistance changed little. A larger limiter swing with
 
 The first cut of that fix (390 Ohm loads) gave 3.2, -5.3, 1.1 and 5.0 dB at
 tt, slow_hot, slow_cold and fast_cold and 3.5 and 2.5 dB at the two fast
-crossings (chain), but failed three other benches. The stronger pulses dip
-the group nodes, and at -12 dBm the RF quad reached 1.57 V of Vce at 2.7 V
-(``stress``, slow_cold). Raising the RF base level by 0.17 V held it at
-1.47 V, but one mismatch draw at fast_cold (seed 11 of ``yield``) then found
-no operating point, with gmin and source stepping both failing, and a raise
-of about 0.12 V did the same. And ``trim_range`` read a largest step of
-1.39 degrees at slow_hot. The limiter is now on 345 Ohm and the level is
-raised by about 0.06 V. That gave 0.1 and -0.8 dB at the fast crossings and
--6.3 dB at slow_hot (-6.9 dB before), with 1.49 V at slow_cold in ``stress``
-(1.49 V before), and the mismatch draw converges.
+crossings (chain). The stronger pulses dip the group nodes, and at -12 dBm the
+RF quad then reached 1.57 V of Vce at 2.7 V (``stress``, slow_cold), so the RF
+base level was raised by 0.17 V, which held it at 1.47 V. The whole run on
+commit 7d1f828 then failed three benches. One mismatch draw at fast_cold
+(seed 11 of ``yield``) found no operating point, with gmin and source
+stepping both failing, and a raise of about 0.12 V did the same.
+``trim_range`` read a largest step of 1.39 degrees at slow_hot. And the noise
+bench found an LO line's level still moving by 2.3 mV a period at 1.4 ns at
+slow_hot, against its own 2 mV check, because the class-C loops now settle
+from further away. The limiter is now on 345 Ohm and the level is raised by
+about 0.06 V, which gave 0.1 and -0.8 dB at the fast crossings and -6.3 dB at
+slow_hot (-6.9 dB before), with 1.49 V at slow_cold in ``stress`` (1.49 V
+before), and the mismatch draw converges. The noise bench records from
+2.0 ns, where slow_hot is 3.4 mV from its settled level.
 
 The 1.39 degrees was a settling error of the bench, not of the circuit.
 With every code held for 3 ns the steps at slow_hot were 0.98 to 1.01

@@ -126,10 +126,10 @@ The class-C bias loops of the drivers settle slowly from the operating point
 with the LO off. At 2.0 ns a line is still up to 3.4 mV below its settled
 level (slow_hot, whole run on commit c0e0393; the bench recorded from 1.4 ns
 before the limiter change, after which 1.4 ns left 13 mV there), and each
-millivolt moves the class-C current by about 4%. The bench extrapolates each loop's ``vb`` to its settled level
-from its means over three periods 0.2 ns apart (Aitken's method) and moves the
-line and its bias feed by what is left. It fails if a level does not settle
-geometrically or is more than 10 mV away.
+millivolt moves the class-C current by about 4%. The bench extrapolates each
+loop's ``vb`` to its settled level from its means over three periods 0.2 ns
+apart (Aitken's method) and moves the line and its bias feed by what is left.
+It fails if a level does not settle geometrically or is more than 10 mV away.
 
 A frozen operating point would heat each class-C device to its peak power,
 while the kit's thermal resistance and capacitance give the npn13G2 a thermal
